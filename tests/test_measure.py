@@ -1,0 +1,108 @@
+import math
+
+import pytest
+
+from hokan.measure import (MeasureError, beta_fit, box_tc_ppm, crossing, glitch, last_exit,
+                           read_table, ready_time)
+
+
+# BOX TC
+
+def test_box_tc_known_line():
+    # 1.2 V with 1.98 mV across 165 C is 10 ppm/C
+    temps = [-40, 0, 27, 85, 125]
+    vref = [1.2 + 1.98e-3 * (t + 40) / 165 for t in temps]
+    assert box_tc_ppm(temps, vref) == pytest.approx(10.0, rel=2e-3)
+
+
+def test_box_tc_picks_extremes_in_either_order():
+    temps = [-40, 27, 125]
+    bowed = [1.2, 1.2 + 3.96e-3, 1.2]
+    assert box_tc_ppm(temps, bowed) == pytest.approx(box_tc_ppm(temps[::-1], bowed[::-1]))
+    assert box_tc_ppm(temps, bowed) == pytest.approx(20.0, rel=5e-3)
+
+
+@pytest.mark.parametrize("temps, vref", [([], []), ([27], [1.2]), ([27, 27], [1.2, 1.3]),
+                                         ([-40, 125], [1.2]), ([-40, 125], [1.2, float("nan")])])
+def test_box_tc_refuses_garbage(temps, vref):
+    with pytest.raises(MeasureError):
+        box_tc_ppm(temps, vref)
+
+
+# BETA FIT
+
+def test_beta_fit_recovers_sign_and_size():
+    temps = [-40, 0, 27, 75, 125]
+    for deg in (-0.052, 0.030):
+        beta = [90.0 * math.exp(-deg / (8.617333262e-5 * (t + 273.15))) for t in temps]
+        beta_inf, fitted = beta_fit(temps, beta)
+        assert fitted == pytest.approx(deg, rel=1e-6)
+        assert beta_inf == pytest.approx(90.0, rel=1e-6)
+
+
+def test_beta_fit_refuses_garbage():
+    with pytest.raises(MeasureError):
+        beta_fit([-40, 27, 125], [100, -1, 50])
+    with pytest.raises(MeasureError):
+        beta_fit([27, 27, 27], [100, 100, 100])
+    with pytest.raises(MeasureError):
+        beta_fit([27, 28], [100, 100])
+
+
+# READY TIME AND GLITCH
+
+def _powerup(done_at, settle_at):
+    times = [i * 1e-7 for i in range(1001)]
+    supply = [min(3.3, 3.3 * t / 10e-6) for t in times]
+    done = [1.2 if t >= done_at else 0.0 for t in times]
+    vref = [1.2 + (5e-3 if t < settle_at else 0.0) for t in times]
+    return times, supply, vref, done
+
+
+def test_ready_from_supply_crossing_to_later_event():
+    # the supply crosses 3.0 V at 9.09 us
+    times, supply, vref, done = _powerup(done_at=60e-6, settle_at=80e-6)
+    assert ready_time(times, supply, vref, done) == pytest.approx(80e-6 - 3.0 / 3.3 * 10e-6, abs=2e-7)
+    times, supply, vref, done = _powerup(done_at=80e-6, settle_at=60e-6)
+    assert ready_time(times, supply, vref, done) == pytest.approx(80e-6 - 3.0 / 3.3 * 10e-6, abs=2e-7)
+
+
+def test_ready_fails_without_done_or_settling():
+    times, supply, vref, done = _powerup(done_at=1.0, settle_at=20e-6)
+    with pytest.raises(MeasureError):
+        ready_time(times, supply, vref, done)
+    times, supply, vref, done = _powerup(done_at=20e-6, settle_at=1.0)
+    with pytest.raises(MeasureError):
+        ready_time(times, supply, vref, done, final=1.2)
+
+
+def test_crossing_edge_direction():
+    times = [0, 1, 2, 3]
+    values = [0, 1, 0, 1]
+    assert crossing(times, values, 0.5) == pytest.approx(0.5)
+    assert crossing(times, values, 0.5, rising=False) == pytest.approx(1.5)
+    assert last_exit(times, [1, 0, 1, 1], 1, 0.1) == 2
+
+
+def test_glitch_signs():
+    times = [0, 1, 2, 3, 4]
+    assert glitch(times, [1.2, 1.25, 1.18, 1.2, 1.2], start=1) == pytest.approx(0.05)
+    assert glitch(times, [1.2, 1.18, 1.25, 1.2, 1.2], start=1) == pytest.approx(0.05)
+    assert glitch(times, [1.2, 1.25, 1.18, 1.2, 1.2], start=2) == pytest.approx(0.02)
+
+
+def test_read_table(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 1 10 1 20\n 2 11 2 21\n")
+    x, (a, b) = read_table(good, 2)
+    assert x == [1, 2] and a == [10, 11] and b == [20, 21]
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" 1 10 1\n")
+    with pytest.raises(MeasureError):
+        read_table(bad, 2)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(MeasureError):
+        read_table(empty, 2)
+    with pytest.raises(OSError):
+        read_table(tmp_path / "missing.txt", 2)
