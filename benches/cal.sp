@@ -1,0 +1,29 @@
+hokan calibration with the supply settled, residual offset at the final code
+* After DONE the loop is closed again, and the OTA's input difference V(INP) - V(INN)
+* = V(C2) - V(C1) settles to minus its residual input offset at the trimmed code.
+VVDD VDDSRC 0 {vdd}
+RVDD VDDSRC VDD 10
+VVDDD VDDDSRC 0 {vddd}
+RVDDD VDDDSRC VDDD 10
+VCLK CLKSRC 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
+RCLK CLKSRC CLKIN 1k
+XCLKBUF CLK CLKIN VDDD 0 sg13g2_buf_1
+VRST RSTSRC 0 PWL(0 0 1u 0 1.005u {vddd})
+RRST RSTSRC RSTIN 1k
+XRSTBUF RST_N RSTIN VDDD 0 sg13g2_buf_1
+XDUT VDD VDDD 0 CLK RST_N VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE hokan
+CLOAD VREF 0 10p
+
+.control
+set xtrtol=7
+save v(done) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+tran 20n 70u
+meas tran done_at when v(done)={vddd/2} rise=1
+meas tran residual avg v(xdut.xanalog.c2) from=64u to=70u
+meas tran reference avg v(xdut.xanalog.c1) from=64u to=70u
+let offset_mv = 1000 * abs(residual - reference)
+let last = length(v(done)) - 1
+let code = (v(code0)[last] gt {vddd/2}) + 2 * (v(code1)[last] gt {vddd/2}) + 4 * (v(code2)[last] gt {vddd/2}) + 8 * (v(code3)[last] gt {vddd/2}) + 16 * (v(code4)[last] gt {vddd/2}) + 32 * (v(code5)[last] gt {vddd/2})
+print offset_mv code
+.endc
+.end

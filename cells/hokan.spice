@@ -1,0 +1,9 @@
+.subckt hokan VDD VDDD VSS CLK RST_N VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE
+
+XANALOG VDD VDDD VSS VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET CMP POKL hokan_analog
+XSAR VDDD VSS CLK RST_N POKL CMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET LATCH_EN DONE sar_logic
+
+* LATCH CLOCK GATE
+XGATE LCLK CLK LATCH_EN VDDD VSS sg13g2_and2_1
+
+.ends hokan

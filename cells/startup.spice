@@ -1,0 +1,49 @@
+.subckt startup VDD VCORE VREF GATE IBIAS_OTA IBIAS_FOL IBIAS_ISO POK VSS
+
+* BETA MULTIPLIER
+XMN1 NG NG VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u           ; unit, weak inversion at 1 uA
+XMN2 PB NG NS VSS sg13_hv_nmos w=32u l=4u ng=8 as=8p ad=8p ps=50u pd=50u          ; 8 units, so I.Rs = n.VT.ln 8
+XRS NS VSS VSS rhigh w=1u l=66u b=0                                               ; 99 kohm, same type as the trim DAC's reference
+XMP1 NG PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XMP2 PB PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+
+* OWN START-UP
+* The pull-up is two long PMOS in series, so it draws tens of nA once the mirror has taken over.
+XMSU1 SU1 VSS VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
+XMSU2 SU VSS SU1 VDD sg13_hv_pmos w=0.5u l=40u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
+XMSD SU NG VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u           ; copy of MN1 pulls SU down once biased
+XMSI PB SU NG VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u          ; injects from PB into NG while SU is high
+
+* BIAS OUTPUTS
+XMPO IBIAS_OTA PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XMPF IBIAS_FOL PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XMPI IBIAS_ISO PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+
+* CORE KICK
+XMPK KS PB VDD VDD sg13_hv_pmos w=1u l=4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u          ; 0.25 uA into the sense node
+XMNK KS VREF VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=1p ad=1p ps=5u pd=5u            ; trips near VREF 0.8 V
+XMKI1 KB KS VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMKI2 KB KS VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMKICK GATE KB VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=3u pd=3u      ; a few uA into the follower gate until VREF rises
+
+* VDD GOOD
+* VDD against VREF through a 0.421 divider: the trip lands at 2.85 V once VREF is up.
+XRDA VDD DV VSS rhigh w=0.5u l=1150u b=0
+XRDB DV VSS VSS rhigh w=0.5u l=838u b=0
+XMCT CT NG VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u          ; 0.25 uA tail
+XMC1 CA VREF CT VSS sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+XMC2 CO DV CT VSS sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+XMCL1 CA CA VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=1p ad=1p ps=5u pd=5u
+XMCL2 CO CA VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=1p ad=1p ps=5u pd=5u
+XMCI1 VDDOK CO VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMCI2 VDDOK CO VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+
+* POK = VDD GOOD AND CORE UP
+XMNA1 PN VDDOK VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMNA2 PN KB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMNA3 PN VDDOK PNX VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMNA4 PNX KB VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMPI1 POK PN VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMPI2 POK PN VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+
+.ends startup
