@@ -1,4 +1,5 @@
 hokan calibration with the supply settled, residual offset at the final code
+.include macro.inc
 * After DONE the loop is closed again, and the OTA's input difference V(INP) - V(INN)
 * = V(C2) - V(C1) settles to minus its residual input offset at the trimmed code.
 VVDD VDDSRC 0 {vdd}

@@ -1,4 +1,5 @@
 hokan_analog main loop broken at the follower gate, trim held at 32
+.include macro.inc
 * The blocks are wired as in hokan_analog. A voltage probe sits between the OTA's
 * gate output (with its hold capacitor) and the follower gate. The follower gate is a
 * MOS gate, far higher in impedance than the OTA's output near crossover, so voltage

@@ -1,4 +1,5 @@
 hokan_analog output noise, 0.1 to 10 Hz, estimate from .noise
+.include macro.inc
 * ngspice has no periodic noise analysis and the clock is stopped after calibration,
 * so the closed loop at trim 32 stands for the calibrated macro.
 VVDD VDDSRC 0 {vdd}

@@ -1,4 +1,5 @@
 hokan power-up from a 10 us supply ramp, calibration and settling
+.include macro.inc
 * VDDD is up before VDD. VREF carries 10 pF. Figures are printed by hokan.powerup.
 
 * SUPPLIES
@@ -24,7 +25,7 @@ save v(vddsrc) v(vref) v(done) v(xdut.hold) v(xdut.xanalog.gate) i(vvdd)
 + v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(xdut.xanalog.xcore.e1) v(xdut.xanalog.xcore.e)
 + v(xdut.xanalog.vcore) v(xdut.xanalog.xcore.q6e)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 20n 110u
+tran 20n 80u
 let vce1 = v(xdut.xanalog.c1) - v(xdut.xanalog.xcore.e1)
 let vce2 = v(xdut.xanalog.c2) - v(xdut.xanalog.xcore.e)
 let vce6 = v(xdut.xanalog.vcore) - v(xdut.xanalog.xcore.q6e)

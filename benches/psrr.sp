@@ -1,4 +1,5 @@
 hokan_analog supply rejection at 1 kHz, trim held at 32
+.include macro.inc
 VVDD VDDSRC 0 {vdd} AC 1
 RVDD VDDSRC VDD 10
 VVDDD VDDDSRC 0 {vddd}

@@ -1,4 +1,5 @@
 hokan_analog start-up from a supply ramp of ramp_us, trim held at 32
+.include macro.inc
 VVDD VDDSRC 0 PWL(0 0 1u 0 {1u + ramp_us*1u} {vdd})
 RVDD VDDSRC VDD 10
 VVDDD VDDDSRC 0 {vddd}

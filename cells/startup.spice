@@ -20,11 +20,18 @@ XMPF IBIAS_FOL PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 XMPI IBIAS_ISO PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 
 * CORE KICK
-XMPK KS PB VDD VDD sg13_hv_pmos w=1u l=4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u          ; 0.25 uA into the sense node
-XMNK KS VREF VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=1p ad=1p ps=5u pd=5u            ; trips near VREF 0.8 V
-XMKI1 KB KS VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-XMKI2 KB KS VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-XMKICK GATE KB VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=3u pd=3u      ; a few uA into the follower gate until VREF rises
+XMPK KS PB VDD VDD sg13_hv_pmos w=1u l=4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u          ; 0.28 uA into the sense node
+XMNK KS VREF KR VSS sg13_hv_nmos w=2u l=2u ng=1 as=1p ad=1p ps=5u pd=5u
+XRK KR VSS VSS rhigh w=0.5u l=200u b=0                                            ; 0.6 Mohm puts the trip near VREF 0.85 V
+* Three inverters square up the slow sense node. The first is long, so its crossover
+* current stays small while KS moves.
+XMKA1 KA KS VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
+XMKA2 KA KS VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
+XMKB1 KC KA VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMKB2 KC KA VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMKI1 KB KC VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMKI2 KB KC VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMKICK GATE KB VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=3u pd=3u        ; tens of uA, more than the OTA output sinks with its inputs equal
 
 * VDD GOOD
 * VDD against VREF through a 0.421 divider: the trip lands at 2.85 V once VREF is up.

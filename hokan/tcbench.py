@@ -115,6 +115,7 @@ def main(argv):
     log = run(SWEEP.format(ties="\n".join(ties), runs="\n".join(runs), **common), "sweep.sp")
     vrefs = [value(log, f"vref_{temp + 40}") for temp in TEMPS]
     suffix = "_no_q6" if no_q6 else ""
+    Path(f"tc{suffix}.txt").write_text("".join(f"{t} {v:.7f}\n" for t, v in zip(TEMPS, vrefs)))
     print(f"code{suffix} = {code}")
     print(f"tc_ppm{suffix} = {box_tc_ppm(TEMPS, vrefs):.3f}")
     for temp, vref in zip(TEMPS, vrefs):

@@ -1,0 +1,66 @@
+.subckt trimdac VDD VDDD VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB D1 D2 VSS
+
+* LEVEL SHIFTERS
+XUC0 VDD VDDD VSS CODE0 B0 B0B upshift
+XUC1 VDD VDDD VSS CODE1 B1 B1B upshift
+XUC2 VDD VDDD VSS CODE2 B2 B2B upshift
+XUC3 VDD VDDD VSS CODE3 B3 B3B upshift
+XUC4 VDD VDDD VSS CODE4 B4 B4B upshift
+* Bit 5 is inverted before its shifter and taken back from OUTB, so a dead VDDD
+* gives code 32.
+XINV5 CODE5B CODE5 VDDD VSS sg13g2_inv_1
+XUC5 VDD VDDD VSS CODE5B B5B B5 upshift
+XUH VDD VDDD VSS HOLD HOLDH HOLDHB upshift
+XUS VDD VDDD VSS SHORT SHORTH SHORTHB upshift
+XUP VDD VDDD VSS PRESET PRESETH PRESETHB upshift
+
+* REFERENCE CURRENT
+* RT is held at VREF, so the reference is VREF over an rhigh like the bias
+* generator's, and the step at the OTA input is VREF times a ratio of rhigh.
+XRREF RT VSS VSS rhigh w=0.5u l=68.9u b=19                                                           ; 4.1 Mohm, 0.29 uA
+XMPASS PG GA RT VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; moderate inversion, GA near 1.8 V
+* MSTART conducts only while RT is a threshold below VREF. Its current ends in
+* RREF too, so it adds no error once the loop runs.
+XMSTART PG VREF RT VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              ; wide, lifts RT close to VREF at start-up
+XMREF PG PG VDD VDD sg13_hv_pmos w=32u l=4u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u            ; 64 units of 0.5u/4u, one unit is the LSB
+
+* REFERENCE AMPLIFIER
+XMTP NTB PG VDD VDD sg13_hv_pmos w=16u l=4u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u            ; 32 units, 0.15 uA, charges GA fast at start-up
+XMTB NTB NTB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; tail mirror
+XMTT NT NTB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                 ; tail, same as MTB
+XMNA GA RT NT VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                   ; 4 um2, sigma(dVT) 5 mV, 0.4 % of VREF
+XMNB PM VREF NT VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                 ; same as MNA
+XMPM PM PM VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                  ; load mirror
+XMPO GA PM VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                  ; same as MPM
+XCGA GA VSS cap_cmim w=7u l=7u                                                                         ; 74 fF, 60 deg or more with the RT pole
+
+* BINARY SOURCES
+* Small units let PG settle within a few us of start-up. At 2 um2 a unit still
+* keeps the mid-scale step within a quarter LSB at one sigma.
+XMS0 N0 PG VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                ; 1 unit
+XMS1 N1 PG VDD VDD sg13_hv_pmos w=1u l=4u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u                  ; 2 units
+XMS2 N2 PG VDD VDD sg13_hv_pmos w=2u l=4u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u                  ; 4 units
+XMS3 N3 PG VDD VDD sg13_hv_pmos w=4u l=4u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u                  ; 8 units
+XMS4 N4 PG VDD VDD sg13_hv_pmos w=8u l=4u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u              ; 16 units
+XMS5 N5 PG VDD VDD sg13_hv_pmos w=16u l=4u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u             ; 32 units
+XMSH NH PG VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                ; 1 unit, fixed
+
+* STEERING
+* A set bit sends its current into D1, which moves OUT down like a higher INN.
+* D1 and D2 sit near 0.6 V, where only NMOS switches conduct well.
+XMW0A N0 B0 D1 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; nA currents, smallest switch
+XMW0B N0 B0B D2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u             ; same as MW0A
+XMW1A N1 B1 D1 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; same as MW0A
+XMW1B N1 B1B D2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u             ; same as MW0A
+XMW2A N2 B2 D1 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; same as MW0A
+XMW2B N2 B2B D2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u             ; same as MW0A
+XMW3A N3 B3 D1 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; same as MW0A
+XMW3B N3 B3B D2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u             ; same as MW0A
+XMW4A N4 B4 D1 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; same as MW0A
+XMW4B N4 B4B D2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u             ; same as MW0A
+XMW5A N5 B5 D1 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; same as MW0A
+XMW5B N5 B5B D2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u             ; same as MW0A
+* The fixed unit always goes to D2, so code 32 gives 32 units on each side.
+XMWH NH VDD D2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; matches the bit switches
+
+.ends trimdac

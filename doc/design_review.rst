@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and again
+afterwards from the specification alone. The table keeps each finding with its failing
+case, its severity, the fix, and the bench, test or run that covers it in this tree. A
+finding that only a later corner, mismatch or layout run can cover says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With the Miller capacitor in, the open-loop OTA integrates over a trial, so each
+       SAR decision follows the last trial's output and most mismatch samples end above
+       0.5 mV.
+     - high
+     - Miller capacitor switched out in calibration, output preset to VLREF before each
+       trial, three cycles a step.
+     - cal bench, offset_mv (rows offset, offset_mismatch).
+   * - M2
+     - Reconnecting a railed OTA output to the held gate throws VREF far off, drops POK
+       and restarts calibration.
+     - high
+     - Two-cycle hand-back from VLREF, VLREF a replica of the closed-loop gate, and the
+       state machine ignores POK after DONE.
+     - powerup bench, glitch_mv and ready_us (row ready); POK glitch after DONE in the
+       SAR's own Icarus run (doc/sar.md).
+   * - M3
+     - A tail fixed in current makes the trim step follow kT/q, 1.7 times over
+       temperature, so step and range cannot both hold.
+     - high
+     - PTAT tail with the pair in weak inversion, DAC unit of VREF over a resistor of the
+       bias generator's type.
+     - ota notes (step over corners and temperature, block decks); step_mv is not printed by
+       the cal bench yet.
+   * - M4
+     - INP on C1 closes a positive loop, because d(C1 - C2)/dVREF is positive.
+     - high
+     - INP on C2, INN on C1; calibration moves INN to C2. The sign chain is written once,
+       in the core's file, and the SAR's rule follows it.
+     - loop bench, dc_sign and pm_deg (row stability); powerup settling at the intended
+       VREF (function_tt).
+   * - M5
+     - With POK meaning only that the core runs, a 1 ms ramp calibrates near 2 V.
+     - medium
+     - POK also needs VDD above about 2.85 V.
+     - startup bench at ramp_us 1000 (row startup). A 1 ms power-up with calibration is not
+       run yet.
+   * - B1
+     - The npn13G2 first-order bandgap is near 1.05 V, under the 1.10 V floor.
+     - high
+     - Bases on the tap of Rt/Rb from VREF.
+     - function_tt and function rows (powerup.vref_v).
+   * - B2
+     - Two cycles a step leave no time to amplify after a preset.
+     - high
+     - Three cycles a step and a new timing budget.
+     - powerup ready_us (row ready).
+   * - B3
+     - A step following kT/q turns the held code into 4.5 to 13 ppm/C of drift.
+     - high
+     - As M3.
+     - tc bench (row tc) at every corner.
+   * - B4
+     - A design sigma of 3.4 mV fails the 30-sample run in 8 to 34 % of seed sets.
+     - medium
+     - Design for 3.0 mV: 32 Q2 and 128 Q1 units, Rc1 built of eight Rc2 units.
+     - powerup vref_mv over 30 samples (row vref_spread); sigma(dVBE) of two units
+       measured first (doc/first_measurements.md).
+   * - B5
+     - Handing back from the integrator state took about 121 us.
+     - medium
+     - As M2.
+     - powerup ready_us.
+   * - O1
+     - With the wrong polarity the zero-current state was the stable one.
+     - high
+     - As M4, and a kick into the follower gate until VREF passes about 0.95 V.
+     - loop bench dc_sign; startup bench at both ramps.
+   * - O2
+     - With Cc in, the latch saw a running sum of residuals (a +2.0 mV offset ended at code
+       35, 1.01 mV off), and nothing drove VLREF.
+     - high
+     - As M1; VLREF is made in the follower cell.
+     - cal bench offset_mv. The known +2.0 mV case is not run yet.
+   * - O3
+     - The curvature term had the wrong sign for npn13G2, whose beta falls with
+       temperature.
+     - high
+     - The beta bench fits dEG (-52 meV at tt), and the bases of Q1, Q2 and Q6 hang on VB
+       so the base-current term adds.
+     - beta bench (deg_mev, deg_sign); tc bench at tt with and without Q6 (tc and
+       tc_no_q6).
+   * - O4
+     - The trim step tied to the tail grows 1.71 times over temperature.
+     - medium
+     - As M3.
+     - as M3.
+   * - O5
+     - VREF and the emitter window did not fit npn13G2.
+     - medium
+     - The divider of B1, the emitter node budgeted as a slope.
+     - function rows; node voltages in the core notes.
+   * - hbt tilt
+     - The hbt corners move IS by 26 %, about 24 ppm/C of tilt with no trim.
+     - high
+     - Typical curvature residue budgeted at 12 ppm/C.
+     - tc row at ss_cold and ff_hot.
+   * - R1
+     - The base-current term of Q6 alone, with beta halving over the range, is nearly a
+       straight line, so it cannot correct the bow within the beta-corner budget.
+     - high
+     - Still open. In the core as built Q6 adds a near-linear term. The measured bow of
+       this core is convex at the hot end, so a hot-only term drawn from the Q2 side would
+       be needed.
+     - tc and tc_no_q6 at tt printed side by side; listed in signoff/pending.
+   * - R2
+     - The TC budget omits the resistor corner. IS low with rhigh low reaches about
+       44 ppm/C.
+     - high
+     - Not fixed yet. The HBT-against-resistor crossings are to run as rows of this
+       configuration.
+     - listed in signoff/pending.
+   * - R3
+     - The VCE limit is never checked at 3.6 V and -40 C, its worst case, nor the shifters at
+       VDD 3.6 V with VDDD 1.08 V.
+     - high
+     - Rows vce_hv_cold and function_hv_cold of this configuration run the power-up at
+       ss_cold with VDD 3.6 V.
+     - powerup bench at ss_cold, vdd 3.6.
+   * - R4
+     - The plan dropped the own script for LU.b and the wide-metal spacings, so a deck
+       that misses either rule would pass a latch-up fault.
+     - high
+     - The script is to be written with the drawn core and tested on small layouts that
+       break each rule.
+     - not built yet; listed in signoff/pending.

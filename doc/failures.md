@@ -1,0 +1,19 @@
+# Design failures met on the way
+
+Each note gives what was seen, the cause and the fix. All are from the schematic.
+
+## VCORE at 3.1 V in the first start-up run
+
+The first run of core, iso, follower and start-up (scratch deck at tt) settled with VCORE at 3.13 V and both collectors near 2.9 V, so VCE of Q2 was about 2.5 V. The beta multiplier ran at 1.9 uA instead of 1 uA, because the pair is only moderately in weak inversion (n near 1.8) and a 70 kohm Rs was too small. The iso source, a 16:1 mirror of it, then pushed 30 uA into VCORE, more than a 1u/4u shunt could sink. We raised Rs to 66 um of rhigh (99 kohm, 1.1 uA) and widened the shunt.
+
+## VCORE 0.64 V above VREF
+
+With the shunt at 2u/2u and 5 uA, its |VGS| was 1.29 V against 0.64 V for the 10u/1u reference device, so VCORE sat at 1.85 V, 0.8 V above VB. The shunt is now the same size as MR at ten times its current, which puts VCORE 0.18 V above VREF (1.40 V, VB + 0.37 V at tt).
+
+## Curvature of the npn13G2 Brokaw core is convex at the hot end
+
+With Q6 out, the swept core (ideal loop, code free, scratch deck) gave VREF falling slowly to 100 C and then rising by 2.8 mV to 125 C, a convex bow and a box of about 14 ppm/C at tt. The rhigh resistors fall by 2000 ppm/K, so the core current grows faster than T, and collector-substrate leakage of the 128 Q1 units (about 14 nA at 125 C) adds to Rc1's drop. Q6 in the arrangement that the fitted dEG calls for (its base current added through Rt) added a near-linear term and left the box at 15 ppm/C, so it does not correct this bow. The arrangement stays as built and the case is kept open (see the design review table).
+
+## Power-up stalled at 55 us
+
+The first whole power-up at tt stopped with 'timestep too small' in a Q1 unit after 7 minutes of CPU. Self-heating of the unit HBTs was on. It is now off (a unit dissipates about 0.2 uW), and reltol is 1e-3, which halved the Newton iterations. About 420 PSP transistors (through OSDI) take three quarters of the load time, so the level shifters and standard cells, not the 217 HBTs, set the run time.

@@ -1,0 +1,100 @@
+# SAR calibration logic
+
+The SAR is the macro's only logic. It waits for POK, isolates the OTA from the follower gate, trims the OTA offset with a 6-bit successive approximation and hands the loop back with the final code. It is written in SystemVerilog (`rtl/sar.sv`, module `sar`) and runs inside ngspice through d_cosim and Icarus, wrapped by the cell `sar_logic` in `cells/sar_logic.spice`.
+
+## Operation
+
+One clock cycle is 1 us. RST_N resets every flip-flop asynchronously. POK is synchronised by two flip-flops, and the sequence below counts edges from the one at which the synchronised POK goes high (edge 0).
+
+| Edge | Phase | Action |
+|---|---|---|
+| 1 to 12 | settle | wait for VREF and the OTA |
+| 13 | entry | hold rises |
+| 14 | entry | short and preset rise, code stays 32 |
+| 15 + 3k | trial (e0) | apply the previous decision, set trial bit 5 - k, preset high |
+| 16 + 3k | amplify (e1) | preset low |
+| 17 + 3k | compare (e2) | latch_en high, the latch fires while CLK is high |
+| 33 | hand-back | apply the bit 0 decision, preset high, short low, latch_en low |
+| 34 | done | preset and hold low, done high |
+
+Here k runs from 0 (bit 5) to 5 (bit 0). The comparator result is sampled at the e0 edge that follows each compare, which is also where latch_en falls. A trial bit is kept when cmp is high, since cmp high means the OTA output is above VLREF and more code is needed. This rule is the localparam `KEEP_LEVEL` and follows the loop sign chain in the core's file.
+
+DONE therefore rises 34 cycles after the synchronised POK, which is the 36th rising CLK edge after POK rises when the first edge that samples POK high is counted as edge 1. After DONE the code and DONE hold until RST_N falls, and POK is ignored.
+
+Two cases are not fixed by the architecture, and we chose as follows:
+
+- A loss of the synchronised POK at any time before DONE (settling wait, entry, steps or the first hand-back edge) returns the machine to idle with code 32 and hold, short and preset low. It restarts when POK comes back.
+- No reset synchroniser is used on RST_N. After release every flip-flop either stays in its reset state or samples POK, so recovery timing on RST_N cannot corrupt the state.
+
+## Ports
+
+| Port | Dir | Function |
+|---|---|---|
+| clk | in | 1 MHz clock |
+| rst_n | in | reset, low active, asynchronous assert |
+| pok | in | power good, asynchronous |
+| cmp | in | latch output, high when OUT is above VLREF |
+| code[5:0] | out | trim code, 32 in idle |
+| hold | out | OTA output released from the follower gate |
+| short | out | INN on C2 and Miller capacitor out |
+| preset | out | OTA output preset to VLREF |
+| latch_en | out | latch clock enable (latch clock is CLK AND latch_en) |
+| done | out | calibration finished |
+
+Every output comes straight from a flip-flop. The wrapper `sar_cosim` in `rtl/sar_cosim.sv` has one input vector `in[3:0] = {cmp, pok, rst_n, clk}` and one output vector `out[10:0] = {done, latch_en, preset, short, hold, code}`, so that no simulator can reorder the ports.
+
+The cell's port order is:
+
+```
+sar_logic VDDD VSS CLK RST_N POK CMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET LATCH_EN DONE
+```
+
+## Build
+
+`mk/sar.mk` is included from the top Makefile and run from the repository root:
+
+```
+make sar
+```
+
+It compiles both RTL files with `iverilog -g2012 -Wall -s sar_cosim` into `build/sar/sar.vvp`, which is what d_cosim loads. `make sar-clean` removes `build/sar`.
+
+## Co-simulation cell
+
+Inputs enter through one `sg13g2_buf_1` each on VDDD, then an adc_bridge. The logic drives a dac_bridge, and every output pin is driven by a standard cell on VDDD (`sg13g2_buf_4` for CODE and DONE, `sg13g2_buf_2` for the rest), so the outputs have real edges and drive strength.
+
+| Element | Setting |
+|---|---|
+| adc_bridge | in_low = in_high = 0.54 V, rise and fall delay 100 ps |
+| d_cosim | simulation = "ivlng", sim_args = ["$ROOT/build/sar/sar.vvp"], delay 1 ns |
+| dac_bridge | out_low 0 V, out_high 1.2 V, out_undef 0.6 V, t_rise = t_fall = 2 ns |
+
+Notes on these settings:
+
+- The input threshold is a single fixed number at half of the lowest VDDD (1.08 V). The bridges cannot follow VDDD, and the receivers give rail-to-rail edges, so one threshold serves 1.08 to 1.32 V. We leave no unknown band because an X on clk reaches Icarus as two rising edges (0 to x, then x to 1).
+- The dac_bridge high level is fixed at 1.2 V, within 0.12 V of VDDD at every corner. It only drives the gates of the output buffers. The quiet VDDD current of our bench, cell included, is about 3 nA at 1.2 V and 13 nA at 1.32 V, where the output buffers' PMOS see only 0.12 V of gate drive to turn off.
+- `$ROOT` is replaced by the repository root by the sign-off tool. A deck run by hand needs a copy of the cell with the path filled in.
+- `ivlng` is given by name. d_cosim looks it up in ngspice's library directory, fixed when ngspice was built (`/usr/local/lib/ngspice` on our machines), and ivlng.so finds `libvvp.so` and `ivlng.vpi` there too. The cell therefore carries no absolute path, but it needs an ngspice built with that library directory.
+- d_cosim vectors are MSB first, so `d_in[0]` is `in[3]` (cmp) and `d_out[0]` is `out[10]` (done).
+
+## Verification
+
+We checked the RTL alone in Icarus with an edge-by-edge reference of all outputs, and the cell in ngspice at typical with the kit standard cells. The comparator stand-in fires on CLK AND LATCH_EN and returns cmp high while the code is at most a target code.
+
+| Check | Result |
+|---|---|
+| final code for targets 0, 17, 32, 45, 63 (RTL and cell) | equal to the target |
+| DONE edge after POK rises | 36th rising edge, 40.506 us with POK at 5.3 us |
+| LATCH_EN pulses | exactly 6 |
+| POK glitch of 2 us after DONE | code, DONE, hold, preset unchanged |
+| POK lost while settling or stepping, reset while stepping (RTL) | back to idle, then a normal calibration |
+| cell at VDDD 1.08 and 1.32 V, target 45 | code 45, same DONE edge |
+| 60 us transient of the cell bench | about 3.5 s on one thread |
+
+## Hazards and failures met
+
+- Every deck must hold RST_N low at time zero. The RTL has no initial blocks, so without a reset the state stays X and the dac_bridge drives its 0.6 V unknown level. We saw exactly this when RST_N started high.
+- The latch clock CLK AND latch_en carries a short pulse at every e0 edge after a compare, because latch_en falls one clock-to-output delay after CLK rises (3.4 ns in the co-simulation). The decision has already been sampled at that edge, so the code is not affected, but the comparator fires once more while preset is applied. A latch that must not see it can gate its clock with latch_en held in a latch that is transparent while CLK is low.
+- XSPICE lowers trtol to 1 when A devices are present, which made the cell bench about three times slower. `set xtrtol=7` before `run` restores the normal value and left every result unchanged.
+- Icarus 13 evaluates `$isunknown` of a concatenation as true inside a condition even when every bit is known. Our testbench counts unknown outputs with `^{...} === 1'bx` instead.
+- Verilator's lint warns that the port name `short` is a C++ keyword (SYMRSVDWORD). The wrapper keeps it off the co-simulation interface.
