@@ -15,16 +15,16 @@ XRSTBUF RST_N RSTIN VDDD 0 sg13g2_buf_1
 XDUT VDD VDDD 0 CLK RST_N VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE hokan
 CLOAD VREF 0 10p
 
+* Logic levels are read against 0.54 V, half the lowest VDDD.
 .control
-set xtrtol=7
 save v(done) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 20n 70u
-meas tran done_at when v(done)={vddd/2} rise=1
+meas tran done_at when v(done)=0.54 rise=1
 meas tran residual avg v(xdut.xanalog.c2) from=64u to=70u
 meas tran reference avg v(xdut.xanalog.c1) from=64u to=70u
 let offset_mv = 1000 * abs(residual - reference)
 let last = length(v(done)) - 1
-let code = (v(code0)[last] gt {vddd/2}) + 2 * (v(code1)[last] gt {vddd/2}) + 4 * (v(code2)[last] gt {vddd/2}) + 8 * (v(code3)[last] gt {vddd/2}) + 16 * (v(code4)[last] gt {vddd/2}) + 32 * (v(code5)[last] gt {vddd/2})
+let code = (v(code0)[last] gt 0.54) + 2 * (v(code1)[last] gt 0.54) + 4 * (v(code2)[last] gt 0.54) + 8 * (v(code3)[last] gt 0.54) + 16 * (v(code4)[last] gt 0.54) + 32 * (v(code5)[last] gt 0.54)
 print offset_mv code
 .endc
 .end

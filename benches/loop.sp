@@ -13,7 +13,7 @@ XCORE VCORE VREF VB C1 C2 C2 INN TAIL D1 D2 0 core
 XOTA VDD C1 C2 INN D1 D2 TAIL OUT GATEO VLREF HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB IB_OTA 0 ota
 XDAC VDD VDDD VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB D1 D2 0 trimdac
 XFOL VDD GATEF VREF VLREF IB_FOL 0 follower
-XSTART VDD VCORE VREF GATEF IB_OTA IB_FOL IB_ISO POK 0 startup
+XSTART VDD VCORE VREF D1 IB_OTA IB_FOL IB_ISO POK 0 startup
 XISO VDD VREF VCORE IB_ISO 0 iso
 XLATCH VDD VDDD LCLK OUT VLREF POK CMP POKL 0 latch
 VPROBE GATEF GATEO DC 0 AC 1
@@ -30,7 +30,7 @@ meas ac ugf_hz when mag=0 fall=1
 meas ac phase_ugf find phase at=ugf_hz
 let pm_deg = 180 + phase_ugf
 let dc_gain_db = mag[0]
-let dc_sign = sgn(real(loop[0]))
+let dc_sign = 2 * (real(loop[0]) gt 0) - 1
 print pm_deg ugf_hz dc_gain_db dc_sign
 .endc
 .end

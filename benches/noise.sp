@@ -2,7 +2,7 @@ hokan_analog output noise, 0.1 to 10 Hz, estimate from .noise
 .include macro.inc
 * ngspice has no periodic noise analysis and the clock is stopped after calibration,
 * so the closed loop at trim 32 stands for the calibrated macro.
-VVDD VDDSRC 0 {vdd}
+VVDD VDDSRC 0 {vdd} AC 1
 RVDD VDDSRC VDD 10
 VVDDD VDDDSRC 0 {vddd}
 RVDDD VDDDSRC VDDD 10
@@ -11,7 +11,6 @@ XDUT VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET 
 CLOAD VREF 0 10p
 
 .control
-op
 noise v(vref) vvdd dec 20 0.1 10
 setplot noise2
 let vn_uvrms = 1e6 * onoise_total

@@ -1,6 +1,6 @@
 hokan_analog start-up from a supply ramp of ramp_us, trim held at 32
 .include macro.inc
-VVDD VDDSRC 0 PWL(0 0 1u 0 {1u + ramp_us*1u} {vdd})
+VVDD VDDSRC 0 PWL(0 0 1u 0 {1u + ramp_us * 1u} {vdd})
 RVDD VDDSRC VDD 10
 VVDDD VDDDSRC 0 {vddd}
 RVDDD VDDDSRC VDDD 10
@@ -8,16 +8,24 @@ RVDDD VDDDSRC VDDD 10
 XDUT VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET CMP POKL hokan_analog
 CLOAD VREF 0 10p
 
+.param tstop={(ramp_us + 21) * 1u}
+.tran {tstop / 5000} {tstop}
+.meas tran vref_v find v(vref) at={tstop}
+.meas tran pok_vdd_v find v(vdd) when v(xdut.pok)={vdd / 2} rise=1
+
 .control
-save v(vref) v(xdut.c1) v(xdut.c2) v(xdut.xcore.e1) v(xdut.xcore.e) v(xdut.vcore) v(xdut.xcore.q6e)
-let stop = (1 + ramp_us + 20) * 1u
-let step = stop / 5000
-tran $&step $&stop
-meas tran vref_v find v(vref) at=$&stop
-let vce = max(v(xdut.c1) - v(xdut.xcore.e1)) 
-let vce2 = max(v(xdut.c2) - v(xdut.xcore.e))
-let vce6 = max(v(xdut.vcore) - v(xdut.xcore.q6e))
-let vce_max_v = max(vce, max(vce2, vce6))
+save v(vref) v(vdd) v(xdut.pok) v(xdut.c1) v(xdut.c2) v(xdut.xcore.e1) v(xdut.xcore.e) v(xdut.vcore) v(xdut.xcore.q6e)
+run
+let vce1 = vecmax(v(xdut.c1) - v(xdut.xcore.e1))
+let vce2 = vecmax(v(xdut.c2) - v(xdut.xcore.e))
+let vce6 = vecmax(v(xdut.vcore) - v(xdut.xcore.q6e))
+let vce_max_v = vecmax(vce1) 
+if vce2 gt vce_max_v
+  let vce_max_v = vce2
+end
+if vce6 gt vce_max_v
+  let vce_max_v = vce6
+end
 print vce_max_v
 .endc
 .end

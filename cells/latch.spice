@@ -24,6 +24,7 @@ XMW3 OUT SWB OUT VDD sg13_hv_pmos w=0.15u l=0.45u ng=1 as=0.051p ad=0.051p ps=0.
 XMW4 VLREF SWB VLREF VDD sg13_hv_pmos w=0.15u l=0.45u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as MW3
 XCS1 GP VSS cap_cmim w=5u l=5u    $ 37 fF, keeps the source-impedance offset under 0.5 mV
 XCS2 GN VSS cap_cmim w=5u l=5u    $ as CS1
+XCVL VLREF VSS cap_cmim w=8u l=8u  $ 96 fF, gives VLREF the switch-edge impedance of OUT
 
 * STRONGARM
 XMT T EV VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ long, keeps the pair near weak inversion

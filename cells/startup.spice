@@ -1,4 +1,4 @@
-.subckt startup VDD VCORE VREF GATE IBIAS_OTA IBIAS_FOL IBIAS_ISO POK VSS
+.subckt startup VDD VCORE VREF D1 IBIAS_OTA IBIAS_FOL IBIAS_ISO POK VSS
 
 * BETA MULTIPLIER
 XMN1 NG NG VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u           ; unit, weak inversion at 1 uA
@@ -23,6 +23,11 @@ XMPI IBIAS_ISO PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 XMPK KS PB VDD VDD sg13_hv_pmos w=1u l=4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u          ; 0.28 uA into the sense node
 XMNK KS VREF KR VSS sg13_hv_nmos w=2u l=2u ng=1 as=1p ad=1p ps=5u pd=5u
 XRK KR VSS VSS rhigh w=0.5u l=200u b=0                                            ; 0.6 Mohm puts the trip near VREF 0.85 V
+* Hysteresis: once the kick is off, KB bypasses the resistor, and the kick comes back
+* only if VREF falls under about 0.55 V. Without it the OTA's recovery after the kick
+* dips VREF under the trip again when cold, and the kick relaxes.
+XMNH KS VREF KH VSS sg13_hv_nmos w=2u l=2u ng=1 as=1p ad=1p ps=5u pd=5u
+XMNE KH KB VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 * Three inverters square up the slow sense node. The first is long, so its crossover
 * current stays small while KS moves.
 XMKA1 KA KS VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
@@ -31,7 +36,10 @@ XMKB1 KC KA VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 XMKB2 KC KA VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 XMKI1 KB KC VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 XMKI2 KB KC VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-XMKICK GATE KB VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=3u pd=3u        ; tens of uA, more than the OTA output sinks with its inputs equal
+* The kick pulls the OTA's first-stage output low, so the OTA's own output stage
+* lifts the follower gate. A kick into the gate would drag D1 up through the Miller
+* capacitor and leave the OTA pulling the gate down once the kick stops.
+XMKICK D1 KC VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=3u pd=3u          ; sinks far more than the 2 uA tail
 
 * VDD GOOD
 * VDD against VREF through a 0.421 divider: the trip lands at 2.85 V once VREF is up.
