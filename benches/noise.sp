@@ -10,6 +10,9 @@ RVDDD VDDDSRC VDDD 10
 XDUT VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET CMP POKL hokan_analog
 CLOAD VREF 0 10p
 
+* KLU gives wrong .noise results, so this deck goes back to the sparse solver.
+.option sparse
+
 .control
 noise v(vref) vvdd dec 20 0.1 10
 setplot noise2

@@ -40,8 +40,8 @@ XMS3 P EV VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u 
 XMS4 Q EV VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ as MS1
 
 * DECISION BUFFERS
-* Inverters load RP and RQ equally whatever the SR state. A gate input of the SR
-* latch does not, and it gave the comparator a memory of the last decision.
+* Inverters load RP and RQ equally whatever the SR state, which a gate input of the
+* SR latch would not.
 XMR1 SET RP VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ light load on RP
 XMR2 SET RP VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ light load on RP
 XMR3 RESET RQ VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as MR1
