@@ -56,7 +56,10 @@ SWEEP = """* tc bench: code held, temperature swept
 .include "{header}"
 .include "{netlist}"
 .include "{stdcells}"
-{supplies}
+VVDD VDDSRC 0 {{vdd}}
+RVDD VDDSRC VDD 10
+VVDDD VDDDSRC 0 {{vddd}}
+RVDDD VDDDSRC VDDD 10
 {ties}
 XANALOG VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET CMP POKL hokan_analog
 CLOAD VREF 0 10p
@@ -108,12 +111,17 @@ def main(argv):
     code = sum(1 << bit for bit in range(6) if value(log, f"c{bit}") > vddd / 2)
     ties = [f"XTIE{bit} CODE{bit} VDDD 0 sg13g2_tie{'hi' if code >> bit & 1 else 'lo'}" for bit in range(6)]
     ties += [f"XTIE{name} {name} VDDD 0 sg13g2_tielo" for name in ("HOLD", "SHORT", "PRESET", "LCLK")]
-    runs = []
-    for temp in TEMPS:
-        runs += [f"set temp={temp}", "tran 50n 50u", f"meas tran vref_{temp + 40} find v(vref) at=50u",
-                 f"print vref_{temp + 40}"]
+    # DC sweeps out from 27 C, each point starting from the last, so the loop stays
+    # on its operating branch. A fresh transient for every temperature stalled the
+    # solver in the HBT array during the ramp.
+    runs = ["dc temp 27 125 1"]
+    runs += [f"meas dc vref_{temp + 40} find v(vref) at={temp}" for temp in TEMPS if temp >= 27]
+    runs += ["dc temp 27 -40 -1"]
+    runs += [f"meas dc vref_{temp + 40} find v(vref) at={temp}" for temp in TEMPS if temp < 27]
     log = run(SWEEP.format(ties="\n".join(ties), runs="\n".join(runs), **common), "sweep.sp")
     vrefs = [value(log, f"vref_{temp + 40}") for temp in TEMPS]
+    if min(vrefs) < 1.0:
+        raise MeasureError("the sweep left the operating branch (VREF under 1 V)")
     suffix = "_no_q6" if no_q6 else ""
     Path(f"tc{suffix}.txt").write_text("".join(f"{t} {v:.7f}\n" for t, v in zip(TEMPS, vrefs)))
     print(f"code{suffix} = {code}")

@@ -17,3 +17,15 @@ With Q6 out, the swept core (ideal loop, code free, scratch deck) gave VREF fall
 ## Power-up stalled at 55 us
 
 The first whole power-up at tt stopped with 'timestep too small' in a Q1 unit after 7 minutes of CPU. Self-heating of the unit HBTs was on. It is now off (a unit dissipates about 0.2 uW), and reltol is 1e-3, which halved the Newton iterations. About 420 PSP transistors (through OSDI) take three quarters of the load time, so the level shifters and standard cells, not the 217 HBTs, set the run time.
+
+## OTA could not follow the start-up kick
+
+The first OTA cut divided the pair current by 16 into a node clamped near the second stage's threshold, for a loop gain that suits a core gain of 1 to 10. The core's real gain from VREF to C1 - C2 is about 0.36 (scratch deck at tt). In the macro at tt the kick lifted the gate, the gate then fell back as soon as the kick stopped, and VREF relaxed between 0.8 and 1.1 V with the kick firing again and again. We replaced the cell with a plain Miller OTA (D1 the high-impedance node, 8 pF) whose D1 can integrate.
+
+## Kick into the gate dragged the OTA the wrong way
+
+With the plain OTA, a kick into the follower gate still dragged D1 up through the Miller capacitor. When cold, the gate fell by 0.7 V after the kick stopped and the kick fired again. The kick now pulls D1 low, so the OTA's own second stage lifts the gate, and it has hysteresis (on below about 0.55 V once it has turned off).
+
+## Timestep too small in the HBT array
+
+Power-up and tc runs stopped at random points with 'timestep too small' reported in the first Q1 unit, usually within a few ns of a clock or supply-ramp edge, at some corners and not others. Tighter reltol, gmin, rshunt and KLU alone each cured one case and not the next. A truncation-error tolerance of trtol=1 (with abstol 1e-10, vntol 1e-5, KLU) carried the failing ff_hot and ss_cold power-ups through, at about twice the run time. The cause inside the solver was not found.
