@@ -15,8 +15,17 @@ RUNS = Path("build/signoff")
 DOC = Path("doc")
 
 
+def latest(bench, name):
+    """The bench's file from a signoff sim run, else from the last whole signoff run."""
+    for folder in (f"hokan.sim.{bench}", "hokan"):
+        path = RUNS / folder / "spec" / bench / "tt" / name
+        if path.exists():
+            return path
+    raise FileNotFoundError(f"no run of {bench} at tt has left {name}")
+
+
 def powerup():
-    table = RUNS / "hokan.sim.powerup/spec/powerup/tt/powerup.txt"
+    table = latest("powerup", "powerup.txt")
     times, columns = read_table(table, len(COLUMNS))
     wave = dict(zip(COLUMNS, columns))
     micro = [t * 1e6 for t in times]
@@ -32,21 +41,20 @@ def powerup():
     bottom.set_ylim(-10, 10)
     bottom.set_ylabel("VREF - final (mV)")
     bottom.set_xlabel("time (us)")
-    top.set_title("Power-up at tt, schematic: signoff sim signoff/hokan.toml powerup --corner tt", fontsize=8)
+    top.set_title("Power-up at tt, schematic, powerup bench of signoff/hokan.toml", fontsize=8)
     figure.tight_layout()
     figure.savefig(DOC / "powerup_tt.png", dpi=90)
 
 
 def temperature():
-    table = RUNS / "hokan.sim.tc/spec/tc/tt/tc.txt"
+    table = latest("tc", "tc.txt")
     rows = [line.split() for line in table.read_text().splitlines() if line.strip()]
     temps, vrefs = [float(r[0]) for r in rows], [float(r[1]) * 1e3 for r in rows]
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     axis.plot(temps, vrefs, marker="o")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("VREF (mV)")
-    axis.set_title("VREF over temperature at tt, code held, schematic: signoff sim signoff/hokan.toml tc --corner tt",
-                   fontsize=8)
+    axis.set_title("VREF over temperature at tt, code held, schematic, tc bench of signoff/hokan.toml", fontsize=8)
     axis.grid(True)
     figure.tight_layout()
     figure.savefig(DOC / "vref_temperature_tt.png", dpi=90)

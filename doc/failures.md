@@ -28,4 +28,4 @@ With the plain OTA, a kick into the follower gate still dragged D1 up through th
 
 ## Timestep too small in the HBT array
 
-Power-up and tc runs stopped at random points with 'timestep too small' reported in the first Q1 unit, usually within a few ns of a clock or supply-ramp edge, at some corners and not others. Tighter reltol, gmin, rshunt and KLU alone each cured one case and not the next. A truncation-error tolerance of trtol=1 (with abstol 1e-10, vntol 1e-5, KLU) carried the failing ff_hot and ss_cold power-ups through, at about twice the run time. The cause inside the solver was not found.
+Power-up and tc runs stopped at random points with 'timestep too small' reported in the first Q1 unit, usually within a few ns of a clock or supply-ramp edge, at some corners and not others. Tighter reltol, gmin, rshunt and KLU alone each cured one case and not the next. A truncation-error tolerance of trtol=1 (with abstol 1e-10, vntol 1e-5, KLU) carried a failing ff_hot power-up through at about twice the run time, but a whole run still stalled in 19 of 30 mismatch samples. Adding cshunt=1e-15 (1 fF from every node to ground, far below the wire loads) carried the failing ss_cold power-up and mismatch sample 1 through. The tc sweep still stalled during its ramps, so it now sweeps in DC outward from 27 C. The cause inside the solver was not found.
