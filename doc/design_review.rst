@@ -50,7 +50,8 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - With POK meaning only that the core runs, a 1 ms ramp calibrates near 2 V.
      - medium
      - POK also needs VDD above about 2.85 V.
-     - startup bench at ramp_us 1000 (row startup). A 1 ms power-up with calibration is not
+     - startup bench at ramp_us 1000 (row startup), which prints pok_vdd_v: POK rose at
+       2.90 V on the 1 ms ramp at tt (schematic). A 1 ms power-up with calibration is not
        run yet.
    * - B1
      - The npn13G2 first-order bandgap is near 1.05 V, under the 1.10 V floor.
@@ -116,9 +117,10 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - The base-current term of Q6 alone, with beta halving over the range, is nearly a
        straight line, so it cannot correct the bow within the beta-corner budget.
      - high
-     - Still open. In the core as built Q6 adds a near-linear term. The measured bow of
-       this core is convex at the hot end, so a hot-only term drawn from the Q2 side would
-       be needed.
+     - Still open. In the core as built Q6 adds a near-linear term: before R2 was retuned the
+       tc bench gave 38.7 ppm/C with Q6 and 22.4 ppm/C with its base tied off, and
+       16.7 ppm/C with Q6 after (tt, schematic). The bow of this core is convex at the hot
+       end, so a hot-only term is still to be designed.
      - tc and tc_no_q6 at tt printed side by side; listed in signoff/pending.
    * - R2
      - The TC budget omits the resistor corner. IS low with rhigh low reaches about
@@ -133,7 +135,7 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - high
      - Rows vce_hv_cold and function_hv_cold of this configuration run the power-up at
        ss_cold with VDD 3.6 V.
-     - powerup bench at ss_cold, vdd 3.6.
+     - powerup bench at ss_cold, vdd 3.6: VCE 1.109 V and VREF 1.2089 V (schematic).
    * - R4
      - The plan dropped the own script for LU.b and the wide-metal spacings, so a deck
        that misses either rule would pass a latch-up fault.

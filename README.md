@@ -32,7 +32,24 @@ hokan-ref is a 1.2 V class bandgap reference hard macro for the reference input 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) in one whole `signoff run signoff/hokan.toml` of this tree. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives and HBT wcs) and ff_hot (3.6 V, 125 C, bcs). The mismatch column is over 30 fixed-seed samples at tt. Nothing here comes from the model, which is not built yet.
+
+| Figure | Specification | tt | ss_cold | ff_hot | Mismatch at tt | Source |
+|---|---|---|---|---|---|---|
+| VREF after calibration (V) | 1.10 to 1.30 | 1.2059 | 1.2089 | 1.2104 | sigma 14.0 mV over 22 samples (limit 4 mV), unmet | schematic |
+| Box TC, -40 to 125 C (ppm/C) | at most 40 | 16.7 | 30.3 | 12.7 | | schematic |
+| Residual OTA input offset (mV) | at most 0.5 | 0.037 | 0.010 | 0.102 | 0.000 to 0.181 over 25 samples, 5 samples did not run | schematic |
+| Ready time from VDD at 3.0 V, 10 us ramp (us) | at most 100 | 39.7 | 50.8 | 37.0 | | schematic |
+| Supply current at 3.3 V (uA) | at most 70 | 43.4 | | | | schematic |
+| PSRR at 1 kHz (dB) | at least 55 | 84.3 | 80.3 | 89.9 | | schematic |
+| Phase margin, main loop, 10 pF (deg) | at least 45 | 79.1 | 80.1 | 80.2 | | schematic |
+| Highest npn13G2 VCE, ramp included (V) | at most 1.5 | 1.072 | 1.080 (1.109 at 3.6 V) | 1.173 | | schematic |
+| VREF 20 us after a 10 us and a 1 ms ramp, trim at 32 (V) | 1.10 to 1.30 | 1.2059, 1.2059 | 1.2090, 1.2089 | 1.2104, 1.2104 | | schematic |
+| Output noise 0.1 to 10 Hz, estimate from .noise (uV rms) | printed | 41.5 | | | | schematic |
+| sigma(dVBE) of two unit HBTs (mV) | printed | | | | 3.50 | schematic |
+| dEG of the beta(T) fit (meV) | printed | -52.1 | -50.9 | -55.1 | | schematic, `signoff sim ... beta` |
+
+What is unmet or not built is listed in `signoff/pending`, which CI prints. The power-up at typical and VREF over temperature are plotted in `doc/powerup_tt.png` and `doc/vref_temperature_tt.png` from the same run.
 
 ## Tools and commands
 
