@@ -3,6 +3,7 @@
 and works in $SIGNOFF_DIR. With --no-q6, Q6's base is tied to its emitter, for comparison."""
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -101,8 +102,14 @@ def main(argv):
             raise MeasureError("Q6 not found once in the netlist")
         netlist = str(Path("no_q6.spice").resolve())
         Path(netlist).write_text(text)
+    # ngspice lowercases the netlist, so the built logic is copied in under a
+    # lowercase name and reached by a relative path.
+    shutil.copyfile(ROOT / "build/sar/sar.vvp", "sar_cosim.vvp")
     sar = Path("sar_logic.spice")
-    sar.write_text((ROOT / "cells/sar_logic.spice").read_text().replace("$ROOT", str(ROOT)))
+    text = (ROOT / "cells/sar_logic.spice").read_text()
+    if "$ROOT/build/sar/sar.vvp" not in text:
+        raise MeasureError("sar_logic.spice no longer names $ROOT/build/sar/sar.vvp")
+    sar.write_text(text.replace("$ROOT/build/sar/sar.vvp", "./sar_cosim.vvp"))
     common = dict(header=header, netlist=netlist, stdcells=os.path.expandvars(STDCELLS),
                   supplies=SUPPLIES)
     log = run(CALIBRATE.format(sar=sar.resolve(), **common), "calibrate.sp")
