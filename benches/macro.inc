@@ -1,5 +1,6 @@
 * The macro's cells, for the benches
 .include ../cells/core_array.spice
+.include ../cells/core_res.spice
 .include ../cells/core.spice
 .include ../cells/ota.spice
 .include ../cells/upshift.spice

@@ -1,4 +1,4 @@
-.subckt follower VDD GATE VREF VLREF IBIAS VSS
+.subckt follower VDD GATE VREF VLREF Q6C IBIAS VSS
 
 * OUTPUT
 XMF VDD GATE VREF VSS sg13_hv_nmos w=20u l=1u ng=2 as=10p ad=10p ps=42u pd=42u    ; about 4 uA, pole near 2 MHz with 10 pF
@@ -14,5 +14,12 @@ XMNR PR IBIAS VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 XMPR PR PR VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 XMPV VLREF PR VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 XMREP VLREF VLREF VREF VSS sg13_hv_nmos w=4u l=1u ng=1 as=2p ad=2p ps=9u pd=9u
+
+* Q6 COLLECTOR FEED
+* A second follower from GATE feeds Q6, so its collector current (up to about 90 uA at
+* 125 C) never loads VREF or the main follower. The small sink holds Q6C one VGS under
+* GATE while Q6 is off, which keeps VCE6 near 1.3 V at room temperature.
+XMQ VDD GATE Q6C VSS sg13_hv_nmos w=10u l=1u ng=2 as=5p ad=5p ps=22u pd=22u       ; about 1.3 V of VGS at 90 uA
+XMQS Q6C IBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u        ; 0.5 uA
 
 .ends follower
