@@ -18,8 +18,9 @@ XMREP VLREF VLREF VREF VSS sg13_hv_nmos w=4u l=1u ng=1 as=2p ad=2p ps=9u pd=9u
 * Q6 COLLECTOR FEED
 * A second follower from GATE feeds Q6, so its collector current (up to about 90 uA at
 * 125 C) never loads VREF or the main follower. The small sink holds Q6C one VGS under
-* GATE while Q6 is off, which keeps VCE6 near 1.3 V at room temperature.
-XMQ VDD GATE Q6C VSS sg13_hv_nmos w=10u l=1u ng=2 as=5p ad=5p ps=22u pd=22u       ; about 1.3 V of VGS at 90 uA
-XMQS Q6C IBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u        ; 0.5 uA
+* GATE while Q6 is off, about 30 mV under VREF, so VCE6 stays near 1.2 V with room
+* for the start-up overshoot.
+XMQ VDD GATE Q6C VSS sg13_hv_nmos w=5u l=2u ng=1 as=2.5p ad=2.5p ps=11u pd=11u     ; four times MF's density when off, 1.5 V of VGS at 125 C
+XMQS Q6C IBIAS VSS VSS sg13_hv_nmos w=8u l=4u ng=2 as=4p ad=4p ps=18u pd=18u      ; 2 uA
 
 .ends follower

@@ -34,6 +34,19 @@ def box_tc_ppm(temps_c, vref):
     return (max(vref) - min(vref)) / (mean * span) * 1e6
 
 
+def bow_ppm(temps_c, vref):
+    """Box of VREF less its least-squares straight line, in ppm/C of the mean."""
+    temps_c, vref = _checked(temps_c, vref, least=3)
+    count = len(temps_c)
+    mean_t, mean_v = sum(temps_c) / count, sum(vref) / count
+    spread = sum((t - mean_t) ** 2 for t in temps_c)
+    if spread == 0:
+        raise MeasureError("the temperatures span nothing")
+    slope = sum((t - mean_t) * (v - mean_v) for t, v in zip(temps_c, vref)) / spread
+    residue = [v - mean_v - slope * (t - mean_t) for t, v in zip(temps_c, vref)]
+    return box_tc_ppm(temps_c, [mean_v + r for r in residue])
+
+
 # BETA FIT
 
 def beta_fit(temps_c, beta):

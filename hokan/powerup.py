@@ -27,6 +27,7 @@ def figures(times, columns, vddd):
         "idd_ua": _average(window) * 1e6,
         "code": code,
         "glitch_mv": glitch(times, wave["vref"], done_at) * 1e3,
+        "cal_vdd_v": _at(times, wave["vddsrc"], hold_at),
         "gate_droop_mv": abs(gate_before_release - gate_at_hold) * 1e3,
     }
 

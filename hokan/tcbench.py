@@ -1,6 +1,7 @@
 """tc bench: calibrate hokan at the corner's temperature, then hold the code and sweep
--40 to 125 C. Runs as a signoff command bench: reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST
-and works in $SIGNOFF_DIR. With --no-q6, Q6's base is tied to its emitter, for comparison."""
+-40 to 125 C in 1 C steps, once as built and once with Q6's base tied to its emitter.
+Runs as a signoff command bench: reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
+$SIGNOFF_DIR."""
 import os
 import re
 import shutil
@@ -8,9 +9,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from hokan.measure import MeasureError, box_tc_ppm
+from hokan.measure import MeasureError, bow_ppm, box_tc_ppm, read_table
 
-TEMPS = [-40, -20, 0, 27, 50, 75, 100, 125]
+PRINTED = [-40, 0, 27, 75, 100, 125]
+Q6_UNITS = 48
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -66,7 +68,10 @@ XANALOG VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRES
 CLOAD VREF 0 10p
 .control
 save v(vref)
-{runs}
+dc temp 27 125 1
+wrdata up.txt v(vref)
+dc temp 27 -40 -1
+wrdata down.txt v(vref)
 .endc
 .end
 """
@@ -90,18 +95,37 @@ def value(log, name):
     return float(match[1])
 
 
+def without_q6(netlist):
+    """A copy of the netlist with every Q6 unit's base on its emitter."""
+    text = Path(netlist).read_text()
+    text, count = re.subn(r"(?im)^(x\S*q6\S*\s+\S+\s+)\S+(\s+(\S+))", r"\1\3\2", text)
+    if count != Q6_UNITS:
+        raise MeasureError(f"{count} Q6 units found in the netlist, {Q6_UNITS} expected")
+    path = Path("no_q6.spice").resolve()
+    path.write_text(text)
+    return str(path)
+
+
+def sweep(common, ties, name):
+    """VREF at every 1 C from -40 to 125 C, stepping out from 27 C in DC."""
+    run(SWEEP.format(ties=ties, **common), f"{name}.sp")
+    up_t, (up_v,) = read_table("up.txt", 1)
+    down_t, (down_v,) = read_table("down.txt", 1)
+    temps = [round(t) for t in down_t[::-1] + up_t[1:]]
+    vrefs = down_v[::-1] + up_v[1:]
+    if temps != list(range(-40, 126)):
+        raise MeasureError(f"{name}: the sweep did not cover -40 to 125 C in 1 C steps")
+    if min(vrefs) < 1.0:
+        raise MeasureError(f"{name}: the sweep left the operating branch (VREF under 1 V)")
+    Path(f"{name}.txt").write_text("".join(f"{t} {v:.7f}\n" for t, v in zip(temps, vrefs)))
+    return temps, vrefs
+
+
 def main(argv):
-    no_q6 = "--no-q6" in argv
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vddd = float(os.environ["SIGNOFF_VDDD"])
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
-    if no_q6:
-        text = Path(netlist).read_text()
-        text, count = re.subn(r"(?im)^(x\S*q6\s+\S+\s+)\S+(\s+(\S+))", r"\1\3\2", text)
-        if count != 1:
-            raise MeasureError("Q6 not found once in the netlist")
-        netlist = str(Path("no_q6.spice").resolve())
-        Path(netlist).write_text(text)
+
     # ngspice lowercases the netlist, so the built logic is copied in under a
     # lowercase name and reached by a relative path.
     shutil.copyfile(ROOT / "build/sar/sar.vvp", "sar_cosim.vvp")
@@ -112,29 +136,30 @@ def main(argv):
     sar.write_text(text.replace("$ROOT/build/sar/sar.vvp", "./sar_cosim.vvp"))
     common = dict(header=header, netlist=netlist, stdcells=os.path.expandvars(STDCELLS),
                   supplies=SUPPLIES)
+
+    # CALIBRATION
     log = run(CALIBRATE.format(sar=sar.resolve(), **common), "calibrate.sp")
     if value(log, "done_v") < vddd / 2:
         raise MeasureError("calibration did not finish")
     code = sum(1 << bit for bit in range(6) if value(log, f"c{bit}") > vddd / 2)
     ties = [f"XTIE{bit} CODE{bit} VDDD 0 sg13g2_tie{'hi' if code >> bit & 1 else 'lo'}" for bit in range(6)]
     ties += [f"XTIE{name} {name} VDDD 0 sg13g2_tielo" for name in ("HOLD", "SHORT", "PRESET", "LCLK")]
-    # DC sweeps out from 27 C, each point starting from the last, so the loop stays
-    # on its operating branch. A fresh transient for every temperature stalled the
-    # solver in the HBT array during the ramp.
-    runs = ["dc temp 27 125 1"]
-    runs += [f"meas dc vref_{temp + 40} find v(vref) at={temp}" for temp in TEMPS if temp >= 27]
-    runs += ["dc temp 27 -40 -1"]
-    runs += [f"meas dc vref_{temp + 40} find v(vref) at={temp}" for temp in TEMPS if temp < 27]
-    log = run(SWEEP.format(ties="\n".join(ties), runs="\n".join(runs), **common), "sweep.sp")
-    vrefs = [value(log, f"vref_{temp + 40}") for temp in TEMPS]
-    if min(vrefs) < 1.0:
-        raise MeasureError("the sweep left the operating branch (VREF under 1 V)")
-    suffix = "_no_q6" if no_q6 else ""
-    Path(f"tc{suffix}.txt").write_text("".join(f"{t} {v:.7f}\n" for t, v in zip(TEMPS, vrefs)))
-    print(f"code{suffix} = {code}")
-    print(f"tc_ppm{suffix} = {box_tc_ppm(TEMPS, vrefs):.3f}")
-    for temp, vref in zip(TEMPS, vrefs):
-        print(f"vref_{'m' if temp < 0 else ''}{abs(temp)}c{suffix} = {vref:.6f}")
+    ties = "\n".join(ties)
+
+    # SWEEPS AT THE HELD CODE
+    # DC steps out from 27 C, each point starting from the last, so the loop stays on
+    # its operating branch. A fresh transient for every temperature stalled the solver.
+    temps, vrefs = sweep(common, ties, "sweep")
+    common["netlist"] = without_q6(netlist)
+    _, bare = sweep(common, ties, "sweep_no_q6")
+
+    print(f"code = {code}")
+    print(f"tc_ppm = {box_tc_ppm(temps, vrefs):.3f}")
+    print(f"bow_ppm = {bow_ppm(temps, vrefs):.3f}")
+    print(f"tc_ppm_no_q6 = {box_tc_ppm(temps, bare):.3f}")
+    print(f"bow_ppm_no_q6 = {bow_ppm(temps, bare):.3f}")
+    for temp in PRINTED:
+        print(f"vref_{'m' if temp < 0 else ''}{abs(temp)}c = {vrefs[temp + 40]:.6f}")
     return 0
 
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from hokan.measure import (MeasureError, beta_fit, box_tc_ppm, crossing, glitch, last_exit,
+from hokan.measure import (MeasureError, beta_fit, bow_ppm, box_tc_ppm, crossing, glitch, last_exit,
                            read_table, ready_time)
 
 
@@ -27,6 +27,30 @@ def test_box_tc_picks_extremes_in_either_order():
 def test_box_tc_refuses_garbage(temps, vref):
     with pytest.raises(MeasureError):
         box_tc_ppm(temps, vref)
+
+
+# BOW
+
+def test_bow_ignores_a_straight_line():
+    temps = list(range(-40, 126))
+    assert bow_ppm(temps, [1.2 + 50e-6 * t for t in temps]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bow_of_a_parabola():
+    # 1.98 mV of parabola over 165 C, less its straight line, is the parabola itself
+    temps = list(range(-40, 126))
+    bowed = [1.2 - 1.98e-3 * ((t - 42.5) / 82.5) ** 2 for t in temps]
+    tilted = [v + 100e-6 * t for v, t in zip(bowed, temps)]
+    assert bow_ppm(temps, tilted) == pytest.approx(10.0, rel=2e-2)
+    assert bow_ppm(temps[::-1], tilted[::-1]) == pytest.approx(bow_ppm(temps, tilted))
+    assert box_tc_ppm(temps, tilted) > 2 * bow_ppm(temps, tilted)
+
+
+def test_bow_refuses_garbage():
+    with pytest.raises(MeasureError):
+        bow_ppm([-40, 125], [1.2, 1.21])
+    with pytest.raises(MeasureError):
+        bow_ppm([27, 27, 27], [1.2, 1.2, 1.2])
 
 
 # BETA FIT
