@@ -68,6 +68,11 @@ def track(net, y, x1):
     vias[net].append(y)
 
 
+def channel_y(row, net):
+    """Track of a net in the channel above an array row."""
+    return row * SITE_Y + 4.25 + TRACK * CHANNEL.index(net)
+
+
 def stub(x, y0, y1, width=0.3):
     """A Metal1 drop from a terminal to a track at y1, with its via."""
     box(M1, x - width / 2, y0, x + width / 2, y1 + (0.15 if y1 > y0 else -0.15))
@@ -97,6 +102,7 @@ def kit_cell(name):
 grid = hbt_placement()
 rows, cols = len(grid), len(grid[0])
 npn = kit_cell("npn13G2")
+reach = {}                          # (channel, net): rightmost drop
 for row, kinds in enumerate(grid):
     y = row * SITE_Y
     for col, kind in enumerate(kinds):
@@ -106,19 +112,18 @@ for row, kinds in enumerate(grid):
             box(M1, x - 2.9, y - 1.26, x + 2.9, y + 1.25)
             continue
         collector, base, emitter = (ARRAY_PORTS.get(net, net) for net in HBT_NETS[kind].split()[:3])
-        channel_above, channel_below = y + 4.25, y - SITE_Y + 4.25
-        stub(x + 0.35, y + 1.1, channel_above + TRACK * CHANNEL.index(collector))
-        stub(x + 0.35, y - 1.1, channel_below + TRACK * CHANNEL.index(base))
+        for channel, net in [(row, collector), (row - 1, base), (row - 1, emitter)]:
+            reach[channel, net] = x
+        stub(x + 0.35, y + 1.1, channel_y(row, collector))
+        stub(x + 0.35, y - 1.1, channel_y(row - 1, base))
         box(M2, x - 1.7, y - 0.15, x, y + 0.15)
         square(VIA1, x - 1.55, y, 0.19)
-        stub(x - 1.55, y + 0.15, channel_below + TRACK * CHANNEL.index(emitter))
+        stub(x - 1.55, y + 0.15, channel_y(row - 1, emitter))
     for col in range(cols + 1):
         contacts(col * SITE_X - 3.15, y - 3.13, col * SITE_X - 2.65, y + 3.58)
 
-array_right = (cols - 1) * SITE_X + 3.2
-for row in range(rows - 1):
-    for index, net in enumerate(CHANNEL):
-        track(net, row * SITE_Y + 4.25 + TRACK * index, array_right)
+for (channel, net), x in reach.items():
+    track(net, channel_y(channel, net), x + 0.65)
 
 bar = -4.6
 for col in range(cols + 1):
