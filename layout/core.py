@@ -13,7 +13,7 @@ from gen_core_array import HBT_NETS, RES_ROWS, hbt_placement, resistor_units  # 
 
 # LAYERS
 ACTIV, GATPOLY, NWELL, TGO, CONT = (1, 0), (5, 0), (31, 0), (44, 0), (6, 0)
-M1, VIA1, M2, VIA2, M3, M3_TEXT = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (30, 25)
+M1, VIA1, M2, VIA2, M3, M3_PIN, M3_TEXT = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (30, 2), (30, 25)
 
 # PITCHES (um)
 SITE_X, SITE_Y = 5.8, 13.0          # npn13G2 rings overlap in x; a routing channel between rows
@@ -80,11 +80,11 @@ def stub(x, y0, y1, width=0.3):
 
 
 def pcell(name, x, y, **params):
-    key = (name, *sorted(params.items()))
-    if key not in variants:
+    variant = (name, *sorted(params.items()))
+    if variant not in variants:
         proxy = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-        variants[key] = layout.convert_cell_to_static(proxy.cell_index())
-    top.insert(db.DCellInstArray(variants[key], db.DTrans(x, y)))
+        variants[variant] = layout.convert_cell_to_static(proxy.cell_index())
+    top.insert(db.DCellInstArray(variants[variant], db.DTrans(x, y)))
 
 
 def kit_cell(name):
@@ -190,7 +190,7 @@ def oriented(units):
 y = bar - 2.0
 for row in RES_ROWS:
     y = resistor_row(oriented(resistor_units(row)), row["w"], row["l"], y) - 1.5
-y = resistor_row([("Q6E", "VSS")], "10u", "3u", y)
+y = resistor_row([("Q6E", "VSS")], "10u", "3u", y)        # R0
 
 
 # OTA INPUT PAIR
@@ -247,8 +247,9 @@ for net, ys in vias.items():
     if ys:
         box(M3, trunk_x(net) - 0.2, min(ys) - 0.3, trunk_x(net) + 0.2, max(ys) + 0.3)
 for net in PORTS:
-    ys = vias[net]
-    top.shapes(layout.layer(*M3_TEXT)).insert(db.DText(net, trunk_x(net), (min(ys) + max(ys)) / 2))
+    middle = (min(vias[net]) + max(vias[net])) / 2
+    box(M3_PIN, trunk_x(net) - 0.2, middle - 0.3, trunk_x(net) + 0.2, middle + 0.3)
+    top.shapes(layout.layer(*M3_TEXT)).insert(db.DText(net, trunk_x(net), middle))
 
 out = ROOT / "build/layout/core.gds"
 out.parent.mkdir(parents=True, exist_ok=True)
