@@ -1,10 +1,13 @@
 PYTHON ?= python3
+PYTHON_EXE ?= $(error PYTHON_EXE must name a Python with the klayout module)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/sar.mk
+include mk/layout.mk
+include mk/rules.mk
 
-.PHONY: all deps powerup plots test pytest signoff clean
+.PHONY: all deps powerup plots test pytest signoff clean spread tc-mismatch crossings
 
 all: powerup
 
@@ -12,24 +15,31 @@ deps:
 	@$(PYTHON) -c "import pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q pytest matplotlib
 
 # MAIN JOB
-powerup: deps sar
-	$(SIGNOFF) sim signoff/hokan.toml powerup --corner tt
+powerup: deps sar extracted
+	$(SIGNOFF) sim signoff/hokan.toml powerup --corner tt --samples 0
 	$(PYTHON) scripts/plots.py powerup
 
-plots: deps sar
+plots: deps sar extracted
 	$(PYTHON) scripts/plots.py all
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: sar
+# RECORDED SWEEPS
+# Too long for CI; each writes its table to doc/records/.
+JOBS ?= 4
+
+spread tc-mismatch crossings: deps sar extracted
+	$(PYTHON) -m hokan.records $@ --jobs $(JOBS)
+
+signoff: sar extracted
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-clean: sar-clean
+clean: sar-clean layout-clean
 	rm -rf build

@@ -11,7 +11,7 @@ RREF REFSRC VREF 100
 RTAIL VDDSRC TAIL 600k
 RD1 D1 0 100k
 RD2 D2 0 100k
-XDUT VCORE VREF VB C1 C2 C2 C1 TAIL D1 D2 VCORE 0 core
+XDUT VCORE VREF VB C1 C2 C2 C1 TAIL D1 D2 VCORE E1 E2 X Q6E 0 core
 BVT VT 0 V = 8.617333e-5 * (temper + 273.15)
 RVT VT 0 1MEG
 
@@ -19,8 +19,8 @@ RVT VT 0 1MEG
 dc VREFIN 1.10 1.36 0.5m
 meas dc vref_bal_v find v(vref) when v(c1)=v(c2)
 meas dc vb_v find v(vb) when v(c1)=v(c2)
-meas dc e1_bal find v(xdut.e1) when v(c1)=v(c2)
-meas dc e2_bal find v(xdut.e2) when v(c1)=v(c2)
+meas dc e1_bal find v(e1) when v(c1)=v(c2)
+meas dc e2_bal find v(e2) when v(c1)=v(c2)
 meas dc vt_bal find v(vt) when v(c1)=v(c2)
 let dvbe_mv = 1000 * (e1_bal - e2_bal)
 let dvbe_ratio = (e1_bal - e2_bal) / (vt_bal * ln(32))

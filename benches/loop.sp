@@ -9,10 +9,10 @@ RVDD VDDSRC VDD 10
 VVDDD VDDDSRC 0 {vddd}
 RVDDD VDDDSRC VDDD 10
 .include mid_code.inc
-XCORE VCORE VREF VB C1 C2 C2 INN TAIL D1 D2 0 core
+XCORE VCORE VREF VB C1 C2 C2 INN TAIL D1 D2 Q6C E1 E2 X Q6E 0 core
 XOTA VDD C1 C2 INN D1 D2 TAIL OUT GATEO VLREF HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB IB_OTA 0 ota
 XDAC VDD VDDD VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB D1 D2 0 trimdac
-XFOL VDD GATEF VREF VLREF IB_FOL 0 follower
+XFOL VDD GATEF VREF VLREF Q6C VCORE IB_FOL 0 follower
 XSTART VDD VCORE VREF D1 IB_OTA IB_FOL IB_ISO POK 0 startup
 XISO VDD VREF VCORE IB_ISO 0 iso
 XLATCH VDD VDDD LCLK OUT VLREF POK CMP POKL 0 latch

@@ -25,13 +25,13 @@ CLOAD VREF 0 10p
 
 .control
 save v(vddsrc) v(vref) v(done) v(xdut.hold) v(xdut.xanalog.gate) i(vvdd)
-+ v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(xdut.xanalog.xcore.e1) v(xdut.xanalog.xcore.e2)
-+ v(xdut.xanalog.xcore.q6e) v(xdut.xanalog.q6c)
++ v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(xdut.xanalog.e1) v(xdut.xanalog.e2)
++ v(xdut.xanalog.q6e) v(xdut.xanalog.q6c)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 run
-let vce1 = v(xdut.xanalog.c1) - v(xdut.xanalog.xcore.e1)
-let vce2 = v(xdut.xanalog.c2) - v(xdut.xanalog.xcore.e2)
-let vce6 = v(xdut.xanalog.q6c) - v(xdut.xanalog.xcore.q6e)
+let vce1 = v(xdut.xanalog.c1) - v(xdut.xanalog.e1)
+let vce2 = v(xdut.xanalog.c2) - v(xdut.xanalog.e2)
+let vce6 = v(xdut.xanalog.q6c) - v(xdut.xanalog.q6e)
 let idd = -i(vvdd)
 wrdata powerup.txt v(vddsrc) v(vref) v(done) v(xdut.hold) v(xdut.xanalog.gate) idd vce1 vce2 vce6 v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .endc

@@ -14,11 +14,11 @@ CLOAD VREF 0 10p
 .meas tran pok_vdd_v find v(vdd) when v(xdut.pok)={vdd / 2} rise=1
 
 .control
-save v(vref) v(vdd) v(xdut.pok) v(xdut.c1) v(xdut.c2) v(xdut.xcore.e1) v(xdut.xcore.e2) v(xdut.vcore) v(xdut.xcore.q6e) v(xdut.q6c)
+save v(vref) v(vdd) v(xdut.pok) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.e2) v(xdut.vcore) v(xdut.q6e) v(xdut.q6c)
 run
-let vce1 = vecmax(v(xdut.c1) - v(xdut.xcore.e1))
-let vce2 = vecmax(v(xdut.c2) - v(xdut.xcore.e2))
-let vce6 = vecmax(v(xdut.q6c) - v(xdut.xcore.q6e))
+let vce1 = vecmax(v(xdut.c1) - v(xdut.e1))
+let vce2 = vecmax(v(xdut.c2) - v(xdut.e2))
+let vce6 = vecmax(v(xdut.q6c) - v(xdut.q6e))
 let vce_max_v = vecmax(vce1) 
 if vce2 gt vce_max_v
   let vce_max_v = vce2

@@ -26,6 +26,7 @@ RVDDD VDDDSRC VDDD 10
 CALIBRATE = """* tc bench: calibration at the corner
 .include "{header}"
 .include "{netlist}"
+.include "{analog}"
 .include "{stdcells}"
 .include "{sar}"
 {supplies}
@@ -58,6 +59,7 @@ print done_v c0 c1 c2 c3 c4 c5
 SWEEP = """* tc bench: code held, temperature swept
 .include "{header}"
 .include "{netlist}"
+.include "{analog}"
 .include "{stdcells}"
 VVDD VDDSRC 0 {{vdd}}
 RVDD VDDSRC VDD 10
@@ -98,7 +100,8 @@ def value(log, name):
 def without_q6(netlist):
     """A copy of the netlist with every Q6 unit's base on its emitter."""
     text = Path(netlist).read_text()
-    text, count = re.subn(r"(?im)^(x\S*q6\S*\s+\S+\s+)\S+(\s+(\S+))", r"\1\3\2", text)
+    pattern = r"(?im)^(x\S+\s+q6c\s+)\S+(\s+(\S+)\s+\S+\s+npn13g2\b)"
+    text, count = re.subn(pattern, r"\1\3\2", text)
     if count != Q6_UNITS:
         raise MeasureError(f"{count} Q6 units found in the netlist, {Q6_UNITS} expected")
     path = Path("no_q6.spice").resolve()
@@ -134,8 +137,8 @@ def main(argv):
     if "$ROOT/build/sar/sar.vvp" not in text:
         raise MeasureError("sar_logic.spice no longer names $ROOT/build/sar/sar.vvp")
     sar.write_text(text.replace("$ROOT/build/sar/sar.vvp", "./sar_cosim.vvp"))
-    common = dict(header=header, netlist=netlist, stdcells=os.path.expandvars(STDCELLS),
-                  supplies=SUPPLIES)
+    common = dict(header=header, netlist=netlist, analog=ROOT / "cells/hokan_analog.spice",
+                  stdcells=os.path.expandvars(STDCELLS), supplies=SUPPLIES)
 
     # CALIBRATION
     log = run(CALIBRATE.format(sar=sar.resolve(), **common), "calibrate.sp")

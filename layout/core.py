@@ -25,7 +25,7 @@ MOS_X = 4.2                         # pair unit pitch
 ARRAY_PORTS = {"B": "VB"}            # core_array port names that differ in core
 CHANNEL = ["C1", "C2", "Q6C", "VB", "X", "E1", "E2", "Q6E"]
 TRUNKS = ["VSS", "VCORE", "C1", "C2", "Q6C", "VB", "X", "E1", "E2", "Q6E", "VREF", "TAIL", "INP", "INN", "D1", "D2"]
-PORTS = ["VCORE", "VREF", "VB", "C1", "C2", "INP", "INN", "TAIL", "D1", "D2", "Q6C", "VSS"]
+PORTS = ["VCORE", "VREF", "VB", "C1", "C2", "INP", "INN", "TAIL", "D1", "D2", "Q6C", "E1", "E2", "X", "Q6E", "VSS"]
 
 layout = db.Layout()
 layout.dbu = 0.001

@@ -1,5 +1,4 @@
 # CORE LAYOUT
-PYTHON_EXE ?= python3
 
 LAYOUT_BUILD := build/layout
 CORE_GDS     := $(LAYOUT_BUILD)/core.gds
@@ -13,3 +12,17 @@ $(CORE_GDS): layout/core.py scripts/gen_core_array.py
 
 layout-clean:
 	rm -rf $(LAYOUT_BUILD)
+
+# EXTRACTED CORE FOR THE MACRO BENCHES
+# Magic's netlist with self-heating off on every npn13G2, as in the schematic: a unit
+# dissipates under 1 uW, and the thermal nodes stall the solver.
+CORE_EXTRACTED := $(LAYOUT_BUILD)/core_extracted.spice
+
+.PHONY: extracted
+
+extracted: $(CORE_EXTRACTED)
+
+$(CORE_EXTRACTED): $(CORE_GDS) cells/core.spice cells/core_array.spice cells/core_res.spice
+	$(SIGNOFF) extract signoff/core.toml core
+	sed -E 's/^(X\S+( \S+){4} npn13g2 .*)$$/\1 selft=0/I' build/extracted/core.spice > $@
+	@test "$$(grep -ci 'npn13g2 .*selft=0' $@)" -eq "$$(grep -ci ' npn13g2 ' build/extracted/core.spice)" || { echo "selft=0 not set on every npn13G2" >&2; exit 1; }

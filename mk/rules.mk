@@ -1,11 +1,10 @@
 # LAYOUT RULE CHECK
-PYTHON ?= python3
-PYTHON_EXE ?= python3
+
 RULES_GDS ?= build/layout/core.gds
 
 .PHONY: rules rules-test
 
-rules:
+rules: layout
 	$(PYTHON_EXE) layout/rules.py $(RULES_GDS)
 
 rules-test:

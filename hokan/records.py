@@ -1,0 +1,243 @@
+"""Sweeps too long for CI, run by make and recorded in doc/records/.
+
+python3 -m hokan.records spread | tc-mismatch | crossings [--jobs N]
+"""
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+from datetime import date
+from pathlib import Path
+
+from hokan.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build/records"
+RECORDS = ROOT / "doc/records"
+SAMPLES = 30
+FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# DEVICE GROUPS OF THE SPREAD
+# Each group keeps its own mismatch; every other kit device gets mm_ok=0.
+KIT_DEVICES = {"npn13g2", "rppd", "rhigh", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim"}
+GROUPS = {
+    "hbt": r"^XQ_",
+    "collector loads": r"^XR_RC",
+    "emitter string": r"^XR_R[123]_",
+    "divider": r"^XR_R[TB]_",
+    "input pair": r"^XM[12D]",
+    "rest of the macro": None,
+}
+CELLS = ["core.spice", "core_array.spice", "core_res.spice", "ota.spice", "trimdac.spice",
+         "upshift.spice", "follower.spice", "startup.spice", "iso.spice", "latch.spice"]
+
+CROSSING_BENCHES = ["psrr", "loop", "noise", "startup", "cal", "powerup", "tc"]
+
+
+def run(command):
+    print("+", " ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT)
+    if done.returncode not in (0, 1):
+        raise MeasureError(f"{command[0]} exited with {done.returncode}")
+
+
+def figures(folder):
+    """Every 'name = number' that one run printed, from its logs."""
+    found = {}
+    for log in ("run.log", "post.log", "command.log"):
+        path = folder / log
+        if path.exists():
+            found.update((name, float(value)) for name, value in FIGURE.findall(path.read_text()))
+    return found
+
+
+def sample_values(out, bench, name):
+    """name from every mismatch sample of bench under out, by seed; a missing one fails."""
+    values = {}
+    for seed in range(1, SAMPLES + 1):
+        folder = out / "spec" / bench / f"tt_sample_{seed}"
+        found = figures(folder)
+        if name not in found:
+            raise MeasureError(f"sample {seed} of {bench} printed no {name} (see {folder})")
+        values[seed] = found[name]
+    return values
+
+
+def sigma(values):
+    values = list(values)
+    if len(values) < 2:
+        raise MeasureError("a sigma needs two values")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+
+
+def write_record(name, title, command, lines):
+    RECORDS.mkdir(parents=True, exist_ok=True)
+    text = [f"# {title}", "",
+            f"Written by `{command}` (hokan/records.py) on {date.today().isoformat()}, from the schematic "
+            "unless a line says otherwise. Do not edit by hand.", ""] + lines
+    (RECORDS / f"{name}.md").write_text("\n".join(text) + "\n")
+    print("\n".join(text))
+
+
+# SPREAD BY GROUP
+
+def in_group(group, instance):
+    if GROUPS[group] is not None:
+        return re.match(GROUPS[group], instance) is not None
+    return not any(re.match(pattern, instance) for pattern in GROUPS.values() if pattern)
+
+
+def group_cells(group, folder):
+    """Copies of the cells with mismatch off on every kit device outside the group."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in CELLS:
+        lines = []
+        for line in (ROOT / "cells" / name).read_text().splitlines():
+            body = re.split(r"\s[;$]", line)[0].rstrip()
+            words = body.split()
+            model = next((w for w in reversed(words) if "=" not in w), "").lower() if words else ""
+            if line[:1] in "Xx" and model in KIT_DEVICES and not in_group(group, words[0]):
+                line = body + " mm_ok=0"
+            lines.append(line)
+        (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def spread_config(folder):
+    cells = ", ".join(f'"{(folder / name).relative_to(ROOT)}"' for name in CELLS)
+    setup = (ROOT / "signoff/macro/setup.toml").read_text()
+    options = re.search(r'(?m)^options = ".*"$', setup)[0]
+    text = f'''kind = "models"
+kit = "ihp-sg13g2"
+
+[models]
+no_liberty = "operating points of the macro only"
+
+[spice]
+{options}
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+params = {{vddd = 1.2}}
+
+[[cell]]
+name = "hokan_analog"
+schematic = ["cells/hokan_analog.spice", {cells}]
+bench = "spread"
+reason = "operating points of the macro only"
+
+[[bench]]
+name = "spread"
+deck = "benches/spread.sp"
+
+[[spec]]
+name = "spread"
+figure = "spread.vref_mv"
+statistic = "sigma"
+samples = {SAMPLES}
+unit = "mV"
+stretch = true
+about = "sigma of VREF at a fixed trim code, this group's mismatch alone"
+'''
+    path = folder / "spread.toml"
+    path.write_text(text)
+    return path
+
+
+def spread(jobs):
+    rows, shares = [], {}
+    for group in list(GROUPS) + ["every device"]:
+        folder = BUILD / "spread" / group.replace(" ", "_")
+        shutil.rmtree(folder, ignore_errors=True)
+        if group == "every device":
+            folder.mkdir(parents=True)
+            for name in CELLS:
+                shutil.copy(ROOT / "cells" / name, folder / name)
+        else:
+            group_cells(group, folder)
+        config = spread_config(folder)
+        out = folder / "run"
+        run(["signoff", "sim", str(config.relative_to(ROOT)), "spread", "--corner", "tt",
+             "--samples", str(SAMPLES), "-j", str(jobs), "--out", str(out)])
+        values = sample_values(out, "spread", "vref_mv")
+        shares[group] = sigma(values.values())
+        rows.append(f"| {group} | {shares[group]:.2f} | {min(values.values()):.1f} | {max(values.values()):.1f} |")
+    rss = math.sqrt(sum(shares[g] ** 2 for g in GROUPS))
+    lines = ["VREF at trim code 32 (no calibration), DC operating point at tt, 30 fixed seeds, "
+             "mismatch of one device group at a time.", "",
+             "| Group | sigma (mV) | least (mV) | greatest (mV) |", "|---|---|---|---|"] + rows + [
+             "", f"The root sum of squares of the groups is {rss:.2f} mV. The input pair and the rest of the "
+             "macro are trimmed away by the calibration, so the calibrated spread is judged by the "
+             "vref_spread row of the whole power-up."]
+    write_record("spread", "Spread of VREF by device group", "make spread", lines)
+
+
+# TC OVER MISMATCH
+
+def tc_mismatch(jobs):
+    out = BUILD / "tc_mismatch"
+    shutil.rmtree(out, ignore_errors=True)
+    run(["signoff", "sim", "signoff/hokan.toml", "tc", "--corner", "tt", "--samples", str(SAMPLES),
+         "-j", str(jobs), "--out", str(out)])
+    rows, tcs = [], []
+    for seed in range(1, SAMPLES + 1):
+        found = figures(out / "spec/tc" / f"tt_sample_{seed}")
+        if "tc_ppm" not in found:
+            rows.append(f"| {seed} | no value | | | |")
+            continue
+        tcs.append(found["tc_ppm"])
+        rows.append(f"| {seed} | {found['tc_ppm']:.2f} | {found.get('bow_ppm', float('nan')):.2f} | "
+                    f"{found.get('code', float('nan')):.0f} | {found.get('vref_27c', float('nan')):.5f} |")
+    summary = (f"{len(tcs)} of {SAMPLES} samples gave a value; box TC {min(tcs):.2f} to {max(tcs):.2f} ppm/C, "
+               f"{sum(t > 40 for t in tcs)} above the specification's 40 ppm/C.") if tcs else "No sample gave a value."
+    lines = ["The tc bench (calibrate at 27 C, hold the code, sweep -40 to 125 C in 1 C steps) over the "
+             "mismatch samples at tt, with the extracted core.", "", summary, "",
+             "| Seed | tc_ppm | bow_ppm | code | VREF at 27 C (V) |", "|---|---|---|---|---|"] + rows
+    write_record("tc_mismatch", "Temperature coefficient over mismatch", "make tc-mismatch", lines)
+
+
+# CROSSINGS
+
+def crossings(jobs):
+    lines = ["Each bench run once at each crossing of passives against transistors "
+             "(signoff/crossings.toml corners), extracted core, no mismatch.", ""]
+    for corner in ("cross_cold", "cross_hot"):
+        lines += [f"## {corner}", "", "| Bench | Figures |", "|---|---|"]
+        for bench in CROSSING_BENCHES:
+            out = BUILD / "crossings" / corner / bench
+            shutil.rmtree(out, ignore_errors=True)
+            command = ["signoff", "sim", "signoff/crossings.toml", bench, "--corner", corner,
+                       "--samples", "0", "-j", str(jobs), "--out", str(out)]
+            if bench == "startup":
+                command += ["--at", "ramp_us=10"]
+            run(command)
+            folders = sorted((out / "spec" / bench).glob(f"{corner}*"))
+            found = {}
+            for folder in folders:
+                found.update(figures(folder))
+            text = ", ".join(f"{name} {value:.5g}" for name, value in found.items()) or "no value (see its log)"
+            lines.append(f"| {bench} | {text} |")
+        lines.append("")
+    write_record("crossings", "Blocks at the crossings", "make crossings", lines)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m hokan.records")
+    parser.add_argument("record", choices=["spread", "tc-mismatch", "crossings"])
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv[1:])
+    {"spread": spread, "tc-mismatch": tc_mismatch, "crossings": crossings}[args.record](args.jobs)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
