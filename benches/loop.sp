@@ -18,6 +18,7 @@ XISO VDD VREF VCORE IB_ISO 0 iso
 XLATCH VDD VDDD LCLK OUT VLREF POK CMP POKL 0 latch
 VPROBE GATEF GATEO DC 0 AC 1
 CLOAD VREF 0 10p
+.nodeset v(vref)=1.23 v(gatef)=2.21 v(gateo)=2.21
 
 .control
 op

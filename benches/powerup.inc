@@ -10,7 +10,7 @@ VVDDD VDDDSRC 0 {vddd}
 RVDDD VDDDSRC VDDD 10
 
 * CLOCK AND RESET THROUGH KIT CELLS
-VCLK CLKSRC 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
+VCLK CLKSRC 0 PULSE(0 {vddd} {clock_us * 1u + 0.5u} 5n 5n 495n 1u)
 RCLK CLKSRC CLKIN 1k
 XCLKBUF CLK CLKIN VDDD 0 sg13g2_buf_1
 VRST RSTSRC 0 PWL(0 0 1u 0 1.005u {vddd})
@@ -21,7 +21,7 @@ XRSTBUF RST_N RSTIN VDDD 0 sg13g2_buf_1
 XDUT VDD VDDD 0 CLK RST_N VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE hokan
 CLOAD VREF 0 10p
 
-.tran 20n {tstop}
+.tran 100n {tstop}
 
 .control
 save v(vddsrc) v(vref) v(done) v(xdut.hold) v(xdut.xanalog.gate) i(vvdd)

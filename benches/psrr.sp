@@ -7,6 +7,7 @@ RVDDD VDDDSRC VDDD 10
 .include mid_code.inc
 XDUT VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET CMP POKL hokan_analog
 CLOAD VREF 0 10p
+.nodeset v(vref)=1.23 v(xdut.gate)=2.21
 
 .control
 op

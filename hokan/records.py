@@ -54,15 +54,15 @@ def figures(folder):
 
 
 def sample_values(out, bench, name):
-    """name from every mismatch sample of bench under out, by seed; a missing one fails."""
-    values = {}
+    """name from every mismatch sample of bench under out, by seed, and the seeds that gave none."""
+    values, missing = {}, []
     for seed in range(1, SAMPLES + 1):
-        folder = out / "spec" / bench / f"tt_sample_{seed}"
-        found = figures(folder)
-        if name not in found:
-            raise MeasureError(f"sample {seed} of {bench} printed no {name} (see {folder})")
-        values[seed] = found[name]
-    return values
+        found = figures(out / "spec" / bench / f"tt_sample_{seed}")
+        if name in found:
+            values[seed] = found[name]
+        else:
+            missing.append(seed)
+    return values, missing
 
 
 def sigma(values):
@@ -164,13 +164,16 @@ def spread(jobs):
         out = folder / "run"
         run(["signoff", "sim", str(config.relative_to(ROOT)), "spread", "--corner", "tt",
              "--samples", str(SAMPLES), "-j", str(jobs), "--out", str(out)])
-        values = sample_values(out, "spread", "vref_mv")
+        values, missing = sample_values(out, "spread", "vref_mv")
         shares[group] = sigma(values.values())
-        rows.append(f"| {group} | {shares[group]:.2f} | {min(values.values()):.1f} | {max(values.values()):.1f} |")
+        gaps = f"{len(missing)} (seeds {', '.join(map(str, missing))})" if missing else "0"
+        rows.append(f"| {group} | {shares[group]:.2f} | {min(values.values()):.1f} | "
+                    f"{max(values.values()):.1f} | {gaps} |")
     rss = math.sqrt(sum(shares[g] ** 2 for g in GROUPS))
     lines = ["VREF at trim code 32 (no calibration), DC operating point at tt, 30 fixed seeds, "
              "mismatch of one device group at a time.", "",
-             "| Group | sigma (mV) | least (mV) | greatest (mV) |", "|---|---|---|---|"] + rows + [
+             "| Group | sigma (mV) | least (mV) | greatest (mV) | samples without a value |",
+             "|---|---|---|---|---|"] + rows + [
              "", f"The root sum of squares of the groups is {rss:.2f} mV. The input pair and the rest of the "
              "macro are trimmed away by the calibration, so the calibrated spread is judged by the "
              "vref_spread row of the whole power-up."]

@@ -43,7 +43,7 @@ CLOAD VREF 0 10p
 .control
 set xtrtol=7
 save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 20n 70u
+tran 100n 70u
 let done_v = v(done)[length(v(done)) - 1]
 let c0 = v(code0)[length(v(done)) - 1]
 let c1 = v(code1)[length(v(done)) - 1]

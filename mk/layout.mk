@@ -14,8 +14,10 @@ layout-clean:
 	rm -rf $(LAYOUT_BUILD)
 
 # EXTRACTED CORE FOR THE MACRO BENCHES
-# Magic's netlist with self-heating off on every npn13G2, as in the schematic: a unit
-# dissipates under 1 uW, and the thermal nodes stall the solver.
+# Magic's netlist with self-heating off on every npn13G2, as in the schematic (a unit
+# dissipates under 1 uW, and the thermal nodes stall the solver), and without the
+# dummies whose every terminal is on VSS, which carry nothing and cost a third of the
+# run time.
 CORE_EXTRACTED := $(LAYOUT_BUILD)/core_extracted.spice
 
 .PHONY: extracted
@@ -24,5 +26,6 @@ extracted: $(CORE_EXTRACTED)
 
 $(CORE_EXTRACTED): $(CORE_GDS) cells/core.spice cells/core_array.spice cells/core_res.spice
 	$(SIGNOFF) extract signoff/core.toml core
-	sed -E 's/^(X\S+( \S+){4} npn13g2 .*)$$/\1 selft=0/I' build/extracted/core.spice > $@
-	@test "$$(grep -ci 'npn13g2 .*selft=0' $@)" -eq "$$(grep -ci ' npn13g2 ' build/extracted/core.spice)" || { echo "selft=0 not set on every npn13G2" >&2; exit 1; }
+	sed -E -e '/^X\S+ VSS VSS VSS VSS npn13g2 /Id' -e '/^X\S+ VSS VSS VSS rppd /Id' \
+		-e 's/^(X\S+( \S+){4} npn13g2 .*)$$/\1 selft=0/I' build/extracted/core.spice > $@
+	@test "$$(grep -ci ' npn13g2 .*selft=0' $@)" -eq 288 || { echo "$@: expected 288 npn13G2 with selft=0" >&2; exit 1; }

@@ -29,3 +29,19 @@ With the plain OTA, a kick into the follower gate still dragged D1 up through th
 ## Timestep too small in the HBT array
 
 Power-up and tc runs stopped at random points with 'timestep too small' reported in the first Q1 unit, usually within a few ns of a clock or supply-ramp edge, at some corners and not others. Tighter reltol, gmin, rshunt and KLU alone each cured one case and not the next. A truncation-error tolerance of trtol=1 (with abstol 1e-10, vntol 1e-5, KLU) carried a failing ff_hot power-up through at about twice the run time, but a whole run still stalled in 19 of 30 mismatch samples. Adding cshunt=1e-15 (1 fF from every node to ground, far below the wire loads) carried the failing ss_cold power-up and mismatch sample 1 through. The tc sweep still stalled during its ramps, so it now sweeps in DC outward from 27 C. The cause inside the solver was not found.
+
+## Collector-substrate leakage of the larger Q1 array
+
+With 192 Q1 units, each carrying about 7 nA, the collector-substrate leakage of the array at 125 C is a few percent of Q1's current. The loop holds the collector drops equal, so the leakage raises the effective collector ratio M, and VREF rose by about 4 mV between 100 and 125 C with Q6's base tied off. Q6 was sized against this rise rather than against the concave bow alone: 48 units on the foot node X of the emitter string, with R2 one unit of 24, so X reaches 0.535 V at 125 C. The tc bench at tt (extracted core) gives 7.6 ppm/C with Q6 and 27.6 ppm/C with its base tied off.
+
+## VCE of Q6 during the start-up overshoot
+
+The first cut of the second follower had its gate on GATE. In the power-up at ss_cold with VDD at 3.6 V, VREF overshoots to about 1.6 V some 5 us after the kick releases D1, and GATE with it, so Q6's collector went to 1.61 V while Q6 was off (powerup bench, schematic). The follower's gate is now on VCORE, which the iso stage holds a fixed step above VREF and which collapses during that overshoot because the core then draws more than the iso source gives. VCE6 is 0.57 to 0.73 V from -40 to 125 C in a DC sweep at tt.
+
+## Timestep too small with the rebuilt core
+
+With the rebuilt core (360 HBT instances and 202 rppd units) the power-up stopped with 'timestep too small' at tt, ss_cold and ff_hot, at different times for each solver setting (trtol=1 with the trapezoidal rule, gear with reltol 1e-3, gear with gmin 1e-11), mostly a few ns after a clock edge and once while the kick's inverter chain flipped. The node that ngspice names is always the first HBT in the netlist, because only the built-in VBIC model reports its own convergence. A 10 fF shunt on every node (cshunt=1e-14) carried tt, ss_cold and ff_hot through. 100 fF carried the last failing case too, but it cut the phase margin of the main loop from 67 to 8 degrees, so it was not kept. The extracted core runs with self-heating off, as the schematic does, and without its 72 HBT and 12 resistor dummies, which have every terminal on VSS.
+
+## Loop phase margin with a 100 fF shunt on every node
+
+A shunt of 100 fF on every node, tried as a solver aid, put a pole on a high-impedance node of the loop and left 8 degrees of phase margin at tt (loop bench, extracted core). With 10 fF the margin is 67 degrees, with 1 fF 74 degrees.

@@ -1,0 +1,17 @@
+# Spread of VREF by device group
+
+Written by `make spread` (hokan/records.py) on 2026-12-25, from the schematic unless a line says otherwise. Do not edit by hand.
+
+VREF at trim code 32 (no calibration), DC operating point at tt, 30 fixed seeds, mismatch of one device group at a time.
+
+| Group | sigma (mV) | least (mV) | greatest (mV) | samples without a value |
+|---|---|---|---|---|
+| hbt | 2.97 | 1224.5 | 1236.8 | 0 |
+| collector loads | 1.24 | 1229.4 | 1234.6 | 0 |
+| emitter string | 0.87 | 1229.4 | 1233.3 | 0 |
+| divider | 0.45 | 1230.9 | 1232.8 | 0 |
+| input pair | 1.68 | 1229.0 | 1236.1 | 0 |
+| rest of the macro | 5.76 | 1219.8 | 1240.5 | 0 |
+| every device | 7.06 | 1216.2 | 1244.7 | 0 |
+
+The root sum of squares of the groups is 6.88 mV. The input pair and the rest of the macro are trimmed away by the calibration, so the calibrated spread is judged by the vref_spread row of the whole power-up.
