@@ -2,29 +2,43 @@ hokan calibration with the supply settled, residual offset at the final code
 .include macro.inc
 * After DONE the loop is closed again, and the OTA's input difference V(INP) - V(INN)
 * = V(C2) - V(C1) settles to minus its residual input offset at the trimmed code.
+
+* The HBT array stops this run at the compare edges with 'timestep too small' under
+* the trapezoidal rule.
+.option method=gear
+
+* SUPPLIES
 VVDD VDDSRC 0 {vdd}
 RVDD VDDSRC VDD 10
 VVDDD VDDDSRC 0 {vddd}
 RVDDD VDDDSRC VDDD 10
+
+* CLOCK AND RESET THROUGH KIT CELLS
 VCLK CLKSRC 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
 RCLK CLKSRC CLKIN 1k
 XCLKBUF CLK CLKIN VDDD 0 sg13g2_buf_1
 VRST RSTSRC 0 PWL(0 0 1u 0 1.005u {vddd})
 RRST RSTSRC RSTIN 1k
 XRSTBUF RST_N RSTIN VDDD 0 sg13g2_buf_1
+
+* MACRO
 XDUT VDD VDDD 0 CLK RST_N VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE hokan
 CLOAD VREF 0 10p
 
-* Logic levels are read against 0.54 V, half the lowest VDDD.
+* The residual is read in a window that starts from DONE's rise, so a run in which
+* DONE never rises has no offset and fails.
 .control
 save v(done) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 20n 70u
+tran 20n 60u
 meas tran done_at when v(done)=0.54 rise=1
-meas tran residual avg v(xdut.xanalog.c2) from=64u to=70u
-meas tran reference avg v(xdut.xanalog.c1) from=64u to=70u
+let done_us = 1e6 * done_at
+let window_start = done_at + 15u
+let window_end = done_at + 20u
+meas tran residual avg v(xdut.xanalog.c2) from=$&window_start to=$&window_end
+meas tran reference avg v(xdut.xanalog.c1) from=$&window_start to=$&window_end
 let offset_mv = 1000 * abs(residual - reference)
 let last = length(v(done)) - 1
 let code = (v(code0)[last] gt 0.54) + 2 * (v(code1)[last] gt 0.54) + 4 * (v(code2)[last] gt 0.54) + 8 * (v(code3)[last] gt 0.54) + 16 * (v(code4)[last] gt 0.54) + 32 * (v(code5)[last] gt 0.54)
-print offset_mv code
+print done_us offset_mv code
 .endc
 .end

@@ -13,18 +13,28 @@ XML1 D1 D2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
 
 * SECOND STAGE
 * MN2 is three loads wide at three times their current, so D1 balances at D2's level.
-XMN2 OUT D1 VSS VSS sg13_hv_nmos w=12u l=2u ng=3 as=6p ad=6p ps=26u pd=26u             ; 4.3 uA
-XMP2 OUT PB VDD VDD sg13_hv_pmos w=16u l=4u ng=4 as=8p ad=8p ps=34u pd=34u             ; 4 uA, 0.5 V headroom at ss
+* MN2S and MP2S cut both halves off while PRESET is high, so the preset switch has
+* nothing to fight and draws no current from VLREF. In normal mode they are fully on
+* and drop a few mV.
+XMN2 OUT D1 SN2 VSS sg13_hv_nmos w=12u l=2u ng=3 as=6p ad=6p ps=26u pd=26u             ; 4.3 uA
+XMN2S SN2 PRESETB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+XMP2 OUT PB SP2 VDD sg13_hv_pmos w=16u l=4u ng=4 as=8p ad=8p ps=34u pd=34u             ; 4 uA, 0.5 V headroom at ss
+XMP2S SP2 PRESET VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=4p ad=4p ps=18u pd=18u
 
 * MILLER CAPACITOR
-* SHORT opens both sides. The capacitor then floats with its normal-mode charge
-* and hands OUT back at its closed-loop level.
+* The capacitor keeps its normal-mode voltage through the calibration. Its OUT side
+* opens with HOLD and its D1 side moves onto D2 with SHORT, so neither plate can
+* drift with the junction leakage at 125 C. The OUT side closes again with HOLD, on
+* the edge where the second stage comes back, so D1 lands at its closed-loop level.
+* Closing it with SHORT, a cycle earlier onto OUT preset at VLREF, wrote VLREF - GATE
+* into the capacitor and kicked the gate at the hand-back.
 XMSN D1 SHORTB P VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
 XMSP D1 SHORT P VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
+XMSD P SHORT D2 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
 XRZ P Q VSS rppd w=0.5u l=40u b=0                                                        ; 20 kohm, zero near the follower pole
 XCC Q QO cap_cmim w=73u l=73u                                                            ; 8 pF, UGF near 0.2 MHz at the core's gain of 0.36
-XMRN QO SHORTB OUT VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-XMRP QO SHORT OUT VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMRN QO HOLDB OUT VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMRP QO HOLD OUT VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 
 * FIRST STAGE RESET
 * With the Miller capacitor out, D1 is a high-impedance node that a railed trial
@@ -39,15 +49,24 @@ XMIN2 C2 SHORT INN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMIP2 C2 SHORTB INN VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; same as MIN1
 
 * OUTPUT PRESET
-* RP limits what the preset draws from VLREF to under 1 uA, while OUT still
-* settles within a cycle (RP times 60 fF).
-XMAN OUT PRESET PR VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; small, little charge on OUT
-XMAP OUT PRESETB PR VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; same as MAN
-XRP PR VLREF VSS rhigh w=0.5u l=67u b=9                                                            ; 2 Mohm
+* With the second stage off, OUT settles on VLREF within a few tens of ns. RP spreads
+* the charge of a railed OUT so that VLREF is not yanked, and limits what passes
+* between VLREF and the gate if HOLD falls a little before PRESET.
+XMAN OUT PRESET PR VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAP OUT PRESETB PR VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRP PR VLREF VSS rhigh w=0.5u l=67u b=0                                                     ; 200 kohm
 
 * HOLD
-XMHN OUT HOLDB GATE VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; 1u long for low leakage at 125 C
-XMHP OUT HOLD GATE VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; carries the normal-mode current near 2 V
+* The hold switch closes some 50 ns after PRESET falls. By then both halves of the
+* second stage are on and OUT has settled on the Miller capacitor's voltage, which
+* is the held gate's level. Closed together, the few ns by which MN2 turns on before
+* MP2 took 80 fC from the gate at ff_hot.
+XRHD HOLD HOLDD VSS rhigh w=0.5u l=34u b=9                                                        ; 1 Mohm
+XCHD HOLDD VSS cap_cmim w=5u l=5u                                                                   ; 37 fF
+XRHDB HOLDB HOLDDB VSS rhigh w=0.5u l=34u b=9                                                     ; as RHD
+XCHDB HOLDDB VSS cap_cmim w=5u l=5u                                                                 ; as CHD
+XMHN OUT HOLDDB GATE VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; 1u long for low leakage at 125 C
+XMHP OUT HOLDD GATE VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; carries the normal-mode current near 2 V
 XCH GATE VSS cap_cmim w=45u l=45u                                                                  ; 3 pF, droop well under 1 mV in 25 us
 
 .ends ota

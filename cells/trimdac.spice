@@ -17,7 +17,7 @@ XUP VDD VDDD VSS PRESET PRESETH PRESETHB upshift
 * REFERENCE CURRENT
 * RT is held at VREF, so the reference is VREF over an rhigh like the bias
 * generator's, and the step at the OTA input is VREF times a ratio of rhigh.
-XRREF RT VSS VSS rhigh w=0.5u l=68.9u b=19                                                           ; 4.1 Mohm, 0.29 uA
+XRREF RT VSS VSS rhigh w=0.5u l=57.4u b=19                                                           ; 3.4 Mohm, 0.35 uA
 XMPASS PG GA RT VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; moderate inversion, GA near 1.8 V
 * MSTART conducts only while RT is a threshold below VREF. Its current ends in
 * RREF too, so it adds no error once the loop runs.
