@@ -55,6 +55,10 @@ XMIP2 C2 SHORTB INN VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68
 XMAN OUT PRESET PR VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMAP OUT PRESETB PR VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRP PR VLREF VSS rhigh w=0.5u l=67u b=0                                                     ; 200 kohm
+* COUT brings OUT to the 100 fF or more that the latch's balance assumes, and slows
+* the railed OUT's edges during the trials, at which the HBT array stopped the
+* solver at ff_hot.
+XCOUT OUT VSS cap_cmim w=8u l=8u                                                              ; 96 fF
 
 * HOLD
 * The hold switch closes some 50 ns after PRESET falls. By then both halves of the

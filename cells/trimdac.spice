@@ -1,5 +1,26 @@
 .subckt trimdac VDD VDDD VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB D1 D2 VSS
 
+* The reference amplifier is a cell of its own, so that the loop bench can break
+* the reference loop between RT and the amplifier's input.
+XBANK VDD VDDD VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB D1 D2 RT PG GA VSS dacbank
+XAMP VDD VREF RT PG GA VSS dacamp
+
+.ends trimdac
+
+.subckt dacamp VDD VREF FB PG GA VSS
+XMTP NTB PG VDD VDD sg13_hv_pmos w=16u l=4u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u            ; 32 units, 0.18 uA, charges GA fast at start-up
+XMTB NTB NTB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; tail mirror
+XMTT NT NTB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                 ; tail, same as MTB
+XMNA GA FB NT VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                   ; 4 um2, sigma(dVT) 5 mV, 0.4 % of VREF
+XMNB PM VREF NT VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                 ; same as MNA
+XMPM PM PM VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                  ; load mirror
+XMPO GA PM VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                  ; same as MPM
+XCGA GA VSS cap_cmim w=7u l=7u                                                                         ; 74 fF, 60 deg or more with the RT pole
+
+.ends dacamp
+
+.subckt dacbank VDD VDDD VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB D1 D2 RT PG GA VSS
+
 * LEVEL SHIFTERS
 XUC0 VDD VDDD VSS CODE0 B0 B0B upshift
 XUC1 VDD VDDD VSS CODE1 B1 B1B upshift
@@ -23,16 +44,6 @@ XMPASS PG GA RT VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 * RREF too, so it adds no error once the loop runs.
 XMSTART PG VREF RT VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              ; wide, lifts RT close to VREF at start-up
 XMREF PG PG VDD VDD sg13_hv_pmos w=32u l=4u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u            ; 64 units of 0.5u/4u, one unit is the LSB
-
-* REFERENCE AMPLIFIER
-XMTP NTB PG VDD VDD sg13_hv_pmos w=16u l=4u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u            ; 32 units, 0.15 uA, charges GA fast at start-up
-XMTB NTB NTB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; tail mirror
-XMTT NT NTB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                 ; tail, same as MTB
-XMNA GA RT NT VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                   ; 4 um2, sigma(dVT) 5 mV, 0.4 % of VREF
-XMNB PM VREF NT VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                 ; same as MNA
-XMPM PM PM VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                  ; load mirror
-XMPO GA PM VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                  ; same as MPM
-XCGA GA VSS cap_cmim w=7u l=7u                                                                         ; 74 fF, 60 deg or more with the RT pole
 
 * BINARY SOURCES
 * Small units let PG settle within a few us of start-up. At 2 um2 a unit still
@@ -63,4 +74,4 @@ XMW5B N5 B5B D2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * The fixed unit always goes to D2, so code 32 gives 32 units on each side.
 XMWH NH VDD D2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; matches the bit switches
 
-.ends trimdac
+.ends dacbank
