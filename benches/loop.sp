@@ -24,7 +24,8 @@ XSTART VDD VCORE VREF D1 IB_OTA IB_FOL IB_ISO POK 0 startup
 XISO VDD VREF VCORE IB_ISO 0 iso
 XLATCH VDD VDDD LCLK OUT VLREF POK CMP POKL 0 latch
 CLOAD VREF 0 10p
-.nodeset v(vref)=1.23 v(gatef)=2.21 v(gateo)=2.21
+.nodeset v(vref)=1.23 v(gatef)=2.21 v(gateo)=2.21 v(vcore)=1.38 v(c1)=1.17 v(c2)=1.17 v(vb)=1.04
++ v(e1)=0.48 v(e2)=0.39 v(x)=0.37 v(d1)=0.75 v(d2)=0.75
 
 * PROBES
 VPROBE GATEF GATEO DC 0 AC 1

@@ -30,6 +30,8 @@ XTIELO3 LCLK VDDD 0 sg13g2_tielo
 * MACRO
 XA VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET CMP POKL hokan_analog
 CLOAD VREF 0 10p
+.nodeset v(vref)=1.23 v(xa.gate)=2.21 v(xa.vcore)=1.38 v(xa.c1)=1.17 v(xa.c2)=1.17 v(xa.vb)=1.04
++ v(xa.e1)=0.48 v(xa.e2)=0.39 v(xa.x)=0.37 v(xa.d1)=0.75 v(xa.d2)=0.75
 
 .control
 save v(xa.c1) v(xa.c2) v(vdddsrc)
