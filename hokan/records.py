@@ -169,14 +169,15 @@ def spread(jobs):
         gaps = f"{len(missing)} (seeds {', '.join(map(str, missing))})" if missing else "0"
         rows.append(f"| {group} | {shares[group]:.2f} | {min(values.values()):.1f} | "
                     f"{max(values.values()):.1f} | {gaps} |")
-    rss = math.sqrt(sum(shares[g] ** 2 for g in GROUPS))
+    core = ["hbt", "collector loads", "emitter string", "divider"]
+    rss = math.sqrt(sum(shares[g] ** 2 for g in core))
     lines = ["VREF at trim code 32 (no calibration), DC operating point at tt, 30 fixed seeds, "
              "mismatch of one device group at a time.", "",
              "| Group | sigma (mV) | least (mV) | greatest (mV) | samples without a value |",
              "|---|---|---|---|---|"] + rows + [
-             "", f"The root sum of squares of the groups is {rss:.2f} mV. The input pair and the rest of the "
-             "macro are trimmed away by the calibration, so the calibrated spread is judged by the "
-             "vref_spread row of the whole power-up."]
+             "", f"The root sum of squares of the core's groups ({', '.join(core)}) is {rss:.2f} mV. The "
+             "offset of the input pair and of the rest of the macro is trimmed away by the calibration, "
+             "so the calibrated spread is judged by the vref_spread row of the whole power-up."]
     write_record("spread", "Spread of VREF by device group", "make spread", lines)
 
 
