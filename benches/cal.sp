@@ -29,7 +29,7 @@ CLOAD VREF 0 10p
 * DONE never rises has no offset and fails.
 .control
 save v(done) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 20n 60u
+tran 100n 60u
 meas tran done_at when v(done)=0.54 rise=1
 let done_us = 1e6 * done_at
 let window_start = done_at + 15u

@@ -79,7 +79,7 @@ CW_VCORE VCORE 0 20f
 * just after DONE, so a run without DONE has no code and fails.
 .control
 save v(c1) v(c2) v(done) v(sar0) v(sar1) v(sar2) v(sar3) v(sar4) v(sar5)
-tran 20n 37.5u
+tran 100n 37.5u
 let difference = v(c2) - v(c1)
 meas tran below avg difference from=0 to=0.5u
 meas tran above avg difference from=10.75u to=11.75u

@@ -117,29 +117,28 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - The base-current term of Q6 alone, with beta halving over the range, is nearly a
        straight line, so it cannot correct the bow within the beta-corner budget.
      - high
-     - Still open. In the core as built Q6 adds a near-linear term: before R2 was retuned the
-       tc bench gave 38.7 ppm/C with Q6 and 22.4 ppm/C with its base tied off, and
-       16.7 ppm/C with Q6 after (tt, schematic). The bow of this core is convex at the hot
-       end, so a hot-only term is still to be designed.
-     - tc and tc_no_q6 at tt printed side by side; listed in signoff/pending.
+     - Fixed with L1: Q6 now sits on the foot node of the emitter string and turns on near
+       100 C, so its term acts at the hot end only.
+     - tc bench, bow_ppm with and without Q6 (rows bow, bow_without_q6), as L1.
    * - R2
      - The TC budget omits the resistor corner. IS low with rhigh low reaches about
        44 ppm/C.
      - high
-     - Not fixed yet. The HBT-against-resistor crossings are to run as rows of this
-       configuration.
-     - listed in signoff/pending.
+     - Every ratio resistor of the core is rppd, and both crossings are corners of
+       signoff/crossings.toml, as L3.
+     - tc row of signoff/crossings.toml at cross_cold and cross_hot; make crossings.
    * - R3
      - The VCE limit is never checked at 3.6 V and -40 C, its worst case, nor the shifters at
        VDD 3.6 V with VDDD 1.08 V.
      - high
      - Rows vce_hv_cold and function_hv_cold of this configuration run the power-up at
        ss_cold with VDD 3.6 V.
-     - powerup bench at ss_cold, vdd 3.6: VCE 1.109 V and VREF 1.2089 V (schematic).
+     - powerup bench at ss_cold, vdd 3.6 (rows vce_hv_cold, function_hv_cold).
    * - R4
      - The plan dropped the own script for LU.b and the wide-metal spacings, so a deck
        that misses either rule would pass a latch-up fault.
      - high
-     - The script is to be written with the drawn core and tested on small layouts that
-       break each rule.
-     - not built yet; listed in signoff/pending.
+     - layout/rules.py measures both rules on the drawn core in CI (make rules), and its
+       tests run it on small layouts in tests/cases/ that break each rule and one that
+       keeps them.
+     - make rules on build/layout/core.gds: 0 violations; tests/test_rules.py.

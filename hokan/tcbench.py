@@ -4,17 +4,14 @@ Runs as a signoff command bench: reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and 
 $SIGNOFF_DIR."""
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from hokan.measure import MeasureError, bow_ppm, box_tc_ppm, read_table
+from hokan.spice import ROOT, STDCELLS, environment, run, sar_model, value
 
 PRINTED = [-40, 0, 27, 75, 100, 125]
 Q6_UNITS = 48
-ROOT = Path(__file__).resolve().parent.parent
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 SUPPLIES = """
 VVDD VDDSRC 0 PWL(0 0 2u 0 12u {vdd})
@@ -79,24 +76,6 @@ wrdata down.txt v(vref)
 """
 
 
-def run(deck, name):
-    path = Path(name)
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    Path(name).with_suffix(".log").write_text(log)
-    if done.returncode or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|aborted", log):
-        raise MeasureError(f"ngspice failed on {name}")
-    return log
-
-
-def value(log, name):
-    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if not match:
-        raise MeasureError(f"{name} not printed")
-    return float(match[1])
-
-
 def without_q6(netlist):
     """A copy of the netlist with every Q6 unit's base on its emitter."""
     text = Path(netlist).read_text()
@@ -111,7 +90,7 @@ def without_q6(netlist):
 
 def sweep(common, ties, name):
     """VREF at every 1 C from -40 to 125 C, stepping out from 27 C in DC."""
-    run(SWEEP.format(ties=ties, **common), f"{name}.sp")
+    run(SWEEP.format(ties=ties, **common), name)
     up_t, (up_v,) = read_table("up.txt", 1)
     down_t, (down_v,) = read_table("down.txt", 1)
     temps = [round(t) for t in down_t[::-1] + up_t[1:]]
@@ -125,23 +104,13 @@ def sweep(common, ties, name):
 
 
 def main(argv):
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vddd = float(os.environ["SIGNOFF_VDDD"])
-    os.chdir(os.environ.get("SIGNOFF_DIR", "."))
-
-    # ngspice lowercases the netlist, so the built logic is copied in under a
-    # lowercase name and reached by a relative path.
-    shutil.copyfile(ROOT / "build/sar/sar.vvp", "sar_cosim.vvp")
-    sar = Path("sar_logic.spice")
-    text = (ROOT / "cells/sar_logic.spice").read_text()
-    if "$ROOT/build/sar/sar.vvp" not in text:
-        raise MeasureError("sar_logic.spice no longer names $ROOT/build/sar/sar.vvp")
-    sar.write_text(text.replace("$ROOT/build/sar/sar.vvp", "./sar_cosim.vvp"))
+    header, netlist, vddd = environment()
+    sar = sar_model()
     common = dict(header=header, netlist=netlist, analog=ROOT / "cells/hokan_analog.spice",
                   stdcells=os.path.expandvars(STDCELLS), supplies=SUPPLIES)
 
     # CALIBRATION
-    log = run(CALIBRATE.format(sar=sar.resolve(), **common), "calibrate.sp")
+    log, repeats = run(CALIBRATE.format(sar=sar, **common), "calibrate")
     if value(log, "done_v") < vddd / 2:
         raise MeasureError("calibration did not finish")
     code = sum(1 << bit for bit in range(6) if value(log, f"c{bit}") > vddd / 2)
@@ -157,6 +126,7 @@ def main(argv):
     _, bare = sweep(common, ties, "sweep_no_q6")
 
     print(f"code = {code}")
+    print(f"reruns = {repeats}")
     print(f"tc_ppm = {box_tc_ppm(temps, vrefs):.3f}")
     print(f"bow_ppm = {bow_ppm(temps, vrefs):.3f}")
     print(f"tc_ppm_no_q6 = {box_tc_ppm(temps, bare):.3f}")

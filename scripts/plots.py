@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the latest signoff sim runs at the typical corner (schematic)."""
+"""Datasheet plots from the latest signoff sim runs at the typical corner."""
 import sys
 from pathlib import Path
 
@@ -41,20 +41,21 @@ def powerup():
     bottom.set_ylim(-10, 10)
     bottom.set_ylabel("VREF - final (mV)")
     bottom.set_xlabel("time (us)")
-    top.set_title("Power-up at tt, schematic, powerup bench of signoff/hokan.toml", fontsize=8)
+    top.set_title("Power-up at tt, extracted core, powerup bench of signoff/hokan.toml", fontsize=8)
     figure.tight_layout()
     figure.savefig(DOC / "powerup_tt.png", dpi=90)
 
 
 def temperature():
-    table = latest("tc", "tc.txt")
-    rows = [line.split() for line in table.read_text().splitlines() if line.strip()]
-    temps, vrefs = [float(r[0]) for r in rows], [float(r[1]) * 1e3 for r in rows]
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
-    axis.plot(temps, vrefs, marker="o")
+    for name, label in (("sweep.txt", "with Q6"), ("sweep_no_q6.txt", "Q6's base on its emitter")):
+        rows = [line.split() for line in latest("tc", name).read_text().splitlines() if line.strip()]
+        axis.plot([float(r[0]) for r in rows], [float(r[1]) * 1e3 for r in rows], label=label)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("VREF (mV)")
-    axis.set_title("VREF over temperature at tt, code held, schematic, tc bench of signoff/hokan.toml", fontsize=8)
+    axis.set_title("VREF over temperature at tt, code held, extracted core, tc bench of signoff/hokan.toml",
+                   fontsize=8)
+    axis.legend(fontsize=7)
     axis.grid(True)
     figure.tight_layout()
     figure.savefig(DOC / "vref_temperature_tt.png", dpi=90)

@@ -1,0 +1,110 @@
+"""A plain deck of benches/ run as a signoff command bench, so that a run that the solver
+stops can be repeated (hokan.spice.RERUNS).
+
+python3 -m hokan.bench DECK [--post powerup]
+"""
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+from hokan import powerup, spice
+from hokan.measure import MeasureError, read_table
+
+INCLUDE = re.compile(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$')
+FAILED_MEASURE = re.compile(r"(?im)^\s*(error: measure\s+\S+|\.?meas\w*\s+\w+\s+\S+.*failed!)")
+
+
+def expanded(path):
+    """The deck's text with every .include of a relative path replaced by the file itself."""
+    def insert(match):
+        name = match[1]
+        if os.path.isabs(name):
+            return match[0]
+        return expanded(path.parent / name)
+    return INCLUDE.sub(insert, path.read_text())
+
+
+def deck_text(deck, header, netlist, sar):
+    """Title, then the corner's header and netlist, the kit's cells and the SAR model ahead of
+    the deck's own lines, so that their subcircuits win over the deck's copies."""
+    title, body = deck.read_text().split("\n", 1)
+    body = expanded(deck).split("\n", 1)[1]
+    stdcells = os.path.expandvars(spice.STDCELLS)
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{stdcells}"',
+             f'.include "{sar}"', body]
+    return "\n".join(lines)
+
+
+def settle_deck(text, microseconds):
+    """The deck with VDD ramped from zero over 10 us and its control block replaced by a
+    transient that saves every node, for a deck whose operating point does not converge
+    from scratch."""
+    text, supplies = re.subn(r"(?im)^(VVDD\s+\S+\s+\S+)\s.*$", r"\1 PWL(0 0 2u 0 12u {vdd})", text)
+    control = re.search(r"(?ims)^\.control.*?^\.endc\s*$", text)
+    if not control or supplies != 1:
+        raise MeasureError("the deck needs one .control block and one VVDD source")
+    settle = f".control\nsave all\ntran 100n {microseconds}u\nwrite settle.raw\n.endc"
+    start, end = control.span()
+    return text[:start] + settle + text[end:]
+
+
+def final_voltages(raw):
+    """Node voltages at the last point of an ngspice binary raw file, device-internal nodes
+    left out."""
+    data = Path(raw).read_bytes()
+    start = data.find(b"Binary:\n")
+    if start < 0:
+        raise MeasureError(f"{raw} is not a binary raw file")
+    lines = data[:start].decode(errors="replace").splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
+    points = int(next(line for line in lines if line.startswith("No. Points")).split(":")[1])
+    first = lines.index("Variables:") + 1
+    names = [lines[first + index].split("\t")[2] for index in range(count)]
+    values = numpy.frombuffer(data[start + 8:start + 8 + 8 * count * points], dtype=numpy.float64)
+    last = values.reshape(points, count)[-1]
+    return {name[2:-1]: value for name, value in zip(names, last)
+            if name.startswith("v(") and "#" not in name and not name.startswith("v(n.")}
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m hokan.bench")
+    parser.add_argument("deck")
+    parser.add_argument("--post", choices=["powerup"])
+    parser.add_argument("--settle", type=float, metavar="US",
+                        help="start the operating point from a power-up of this length")
+    args = parser.parse_args(argv[1:])
+    deck = Path(args.deck).resolve()
+    header, netlist, vddd = spice.environment()
+    sar = spice.sar_model()
+    text = deck_text(deck, header, netlist, sar)
+    repeats = 0
+    if args.settle:
+        _, repeats = spice.run(settle_deck(text, args.settle), "settle")
+        nodes = final_voltages("settle.raw")
+        Path("settle.inc").write_text("".join(f".nodeset v({name})={value:.6g}\n" for name, value in nodes.items()))
+        text = spice.with_options(text, f'.include "{Path("settle.inc").resolve()}"')
+    log, more = spice.run(text, "run")
+    repeats += more
+    failed = FAILED_MEASURE.search(log)
+    if failed:
+        raise MeasureError(f"a measure failed: {failed[0].strip()}")
+    for name, value in spice.figures(log):
+        print(f"{name} = {value:.10g}")
+    if args.post == "powerup":
+        times, columns = read_table("powerup.txt", len(powerup.COLUMNS))
+        for name, value in powerup.figures(times, columns, vddd).items():
+            print(f"{name} = {value:.6g}")
+    print(f"reruns = {repeats}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (MeasureError, KeyError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,78 @@
+"""ngspice runs of the command benches."""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from hokan.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+FAILED = re.compile(r"(?m)^\s*(Error|error:|ERROR)|Timestep too small|aborted|interrupted due to error")
+STALLED = re.compile(r"Timestep too small|Transient op failed|operating point could not be simulated")
+FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# RERUNS
+# ngspice stops this macro with 'timestep too small' at points that move with any
+# change of tolerance or time step, a few ns after a clock edge or while a regenerative
+# node flips, in about one run of ten. A stopped run is repeated with a tighter Newton
+# tolerance, and the run prints how many repeats it took.
+RERUNS = ["", ".option reltol=7e-4", ".option reltol=5e-4 cshunt=2e-14"]
+
+
+def sar_model():
+    """The built SAR copied in under a lowercase name, since ngspice lowercases paths, and
+    a copy of sar_logic.spice that names it by a relative path."""
+    shutil.copyfile(ROOT / "build/sar/sar.vvp", "sar_cosim.vvp")
+    text = (ROOT / "cells/sar_logic.spice").read_text()
+    if "$ROOT/build/sar/sar.vvp" not in text:
+        raise MeasureError("sar_logic.spice no longer names $ROOT/build/sar/sar.vvp")
+    path = Path("sar_logic.spice")
+    path.write_text(text.replace("$ROOT/build/sar/sar.vvp", "./sar_cosim.vvp"))
+    return path.resolve()
+
+
+def with_options(deck, extra):
+    """The deck with extra option lines before its .end, where they override the header."""
+    if not extra:
+        return deck
+    lines = deck.rstrip().splitlines()
+    if lines and lines[-1].strip().lower() == ".end":
+        return "\n".join(lines[:-1] + [extra, ".end"]) + "\n"
+    return deck.rstrip() + "\n" + extra + "\n"
+
+
+def run(deck, name):
+    """Run deck as name.sp; return its log and the number of repeats it took."""
+    for repeat, extra in enumerate(RERUNS):
+        path = Path(f"{name}.sp")
+        path.write_text(with_options(deck, extra))
+        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        Path(f"{name}.{repeat}.log" if repeat else f"{name}.log").write_text(log)
+        if not done.returncode and not FAILED.search(log):
+            return log, repeat
+        if not STALLED.search(log):
+            raise MeasureError(f"ngspice failed on {name}.sp (see {name}.log)")
+    raise MeasureError(f"ngspice stopped {name}.sp on every one of {len(RERUNS)} runs")
+
+
+def figures(log):
+    """Every 'name = number' that a run printed, in order."""
+    return [(name, float(value)) for name, value in FIGURE.findall(log)]
+
+
+def value(log, name):
+    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if not match:
+        raise MeasureError(f"{name} not printed")
+    return float(match[1])
+
+
+def environment():
+    """Header, netlist and the lowest VDDD level of a signoff command run, and cd to its folder."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    os.chdir(os.environ.get("SIGNOFF_DIR", "."))
+    return header, netlist, vddd
