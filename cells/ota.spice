@@ -33,8 +33,12 @@ XMSP D1 SHORT P VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=
 XMSD P SHORT D2 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
 XRZ P Q VSS rppd w=0.5u l=40u b=0                                                        ; 20 kohm, zero near the follower pole
 XCC Q QO cap_cmim w=73u l=73u                                                            ; 8 pF, UGF near 0.2 MHz at the core's gain of 0.36
-XMRN QO HOLDB OUT VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-XMRP QO HOLD OUT VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+* Two halves in parallel, one on HOLD and one on its delayed copy, so the OUT side
+* opens only after the hold switch and closes at once.
+XMRN QO HOLDB OUT VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
+XMRP QO HOLD OUT VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
+XMRND QO HOLDDB OUT VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
+XMRPD QO HOLDD OUT VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
 
 * FIRST STAGE RESET
 * With the Miller capacitor out, D1 is a high-impedance node that a railed trial
