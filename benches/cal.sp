@@ -28,7 +28,7 @@ CLOAD VREF 0 10p
 * The residual is read in a window that starts from DONE's rise, so a run in which
 * DONE never rises has no offset and fails.
 .control
-save v(done) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(vref) v(done) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 20n 60u
 meas tran done_at when v(done)=0.54 rise=1
 let done_us = 1e6 * done_at
@@ -37,8 +37,17 @@ let window_end = done_at + 20u
 meas tran residual avg v(xdut.xanalog.c2) from=$&window_start to=$&window_end
 meas tran reference avg v(xdut.xanalog.c1) from=$&window_start to=$&window_end
 let offset_mv = 1000 * abs(residual - reference)
+
+* hand-back glitch
+meas tran vref_final avg v(vref) from=$&window_start to=$&window_end
+meas tran vref_high max v(vref) from=$&done_at to=$&window_end
+meas tran vref_low min v(vref) from=$&done_at to=$&window_end
+let glitch_mv = 1000 * (vref_high - vref_final)
+if vref_final - vref_low gt vref_high - vref_final
+  let glitch_mv = 1000 * (vref_final - vref_low)
+end
 let last = length(v(done)) - 1
 let code = (v(code0)[last] gt 0.54) + 2 * (v(code1)[last] gt 0.54) + 4 * (v(code2)[last] gt 0.54) + 8 * (v(code3)[last] gt 0.54) + 16 * (v(code4)[last] gt 0.54) + 32 * (v(code5)[last] gt 0.54)
-print done_us offset_mv code
+print done_us offset_mv code glitch_mv
 .endc
 .end

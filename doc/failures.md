@@ -29,3 +29,35 @@ With the plain OTA, a kick into the follower gate still dragged D1 up through th
 ## Timestep too small in the HBT array
 
 Power-up and tc runs stopped at random points with 'timestep too small' reported in the first Q1 unit, usually within a few ns of a clock or supply-ramp edge, at some corners and not others. Tighter reltol, gmin, rshunt and KLU alone each cured one case and not the next. A truncation-error tolerance of trtol=1 (with abstol 1e-10, vntol 1e-5, KLU) carried a failing ff_hot power-up through at about twice the run time, but a whole run still stalled in 19 of 30 mismatch samples. Adding cshunt=1e-15 (1 fF from every node to ground, far below the wire loads) carried the failing ss_cold power-up and mismatch sample 1 through. The tc sweep still stalled during its ramps, so it now sweeps in DC outward from 27 C. The cause inside the solver was not found.
+
+## Preset lost to the second stage
+
+In the first circuit the OTA's output was preset to VLREF through 2 Mohm while the second stage stayed on. OUT ended each preset at 2.85 V (tt) and 3.28 V (ff_hot) against a VLREF near 2.14 V, every decision became a slew race, and the preset current lifted VREF by about 7 mV. The second stage is now switched off while PRESET is high and OUT is tied to VLREF through a transmission gate and 200 kohm. OUT now ends every preset within 0.1 mV of VLREF (scratch copies of the cal deck at tt and ff_hot, schematic).
+
+## Hand-back kick through the Miller capacitor
+
+With the preset fixed, the powerup bench gave a glitch of 41.0 mV at ff_hot. The Miller capacitor was reconnected at the hand-back cycle, with its OUT side on OUT preset at VLREF and its D1 side on D1 tied to D2. It took on VLREF - GATE (68 mV at ff_hot) plus D2 - D1, and once OUT rejoined the gate, D1 was dragged down and the gate pushed up by 54 mV. The OUT side now closes only at the last edge, when HOLD falls, so D1 lands at its closed-loop level from the stored voltage. The glitch fell to 14.3 mV.
+
+## Miller capacitor drifted while floating
+
+With both plates open through the calibration, both drifted down by 0.26 V at ff_hot (junction leakage at 125 C), and the jump back at reconnection changed the stored voltage by 8 mV. The D1 side now sits on D2 while SHORT is high. A later cut gated the OUT side by SHORT and PRESET in series, and at the hand-back edge, where SHORT falls as PRESET rises, both switches were on for a few ns and a railed OUT took 6.7 mV off the capacitor. The OUT side is now gated by HOLD alone, which does not change at that edge.
+
+## Second stage halves came back a few ns apart
+
+PRESETHB rises about 5 ns before PRESETH falls, so MN2 came back before MP2 and took about 80 fC from the gate at ff_hot (gate down 27 mV, VREF glitch 14 mV). The hold switch now closes about 40 ns after PRESET falls, behind an RC on its gates, and by then OUT has settled on the Miller capacitor's voltage. The powerup glitch at ff_hot fell to 1.5 mV. The same RC made the Miller switch open 40 ns before the hold switch at entry, and the gate droop grew to 1.34 mV at tt. The Miller switch is now two halves in parallel, on HOLD and on its delayed copy, so it opens after the hold switch and closes at once (droop 0.79 mV at tt).
+
+## Trim step below its window at ff_hot
+
+The step bench gave 0.288 mV at tt, 0.301 mV at ss_cold and 0.254 mV at ff_hot against 0.28 to 0.40 mV. The DAC reference resistor went from 4.1 to 3.4 Mohm, which scales the step by 1.2 at every corner.
+
+## Operating point at code 33 did not converge at ss_cold
+
+A second `op` at code 33 after one at code 31 ended in NaN at ss_cold, and so did a first `op` at code 33, with the first circuit's OTA and DAC as well. The step bench now sweeps a code source in DC from code 31 to 33, so each point starts from the last one.
+
+## Co-simulation runs once in a session
+
+In cal_known, an `op` or a `dc` sweep before the transient made the SAR's Icarus simulation refuse the transient ("This VVP simulation has already run and can not be reused"). The forced codes are now applied at the start of the transient, during the SAR's settling wait.
+
+## Timestep too small in the HBT array, again
+
+With the new OTA the solver stopped in the first Q1 unit in several runs, mostly at compare edges of the calibration: cal at ff_hot, cal_known at ss_cold (at the code edge at 0.5 us, which also fell on a clock edge). cal and cal_known now set method=gear, with which every run since has gone through. The powerup bench stopped at ff_hot at 35.0 us before COUT was added, at 18.3 us at ss_cold after it, and at 10.4 us at ff_hot (still in the supply ramp) after a change that only splits the Miller switch in two halves. That deck does not set method=gear. Small netlist changes move the stop from one corner to another, so the cause lies in the solver rather than in any one edge of the OTA.

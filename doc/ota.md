@@ -23,11 +23,18 @@ The core's gain from VREF to C1 - C2 is only about 0.36 V/V (scratch deck at tt,
 | Mode | HOLD | SHORT | PRESET | State |
 |---|---|---|---|---|
 | normal | low | low | low | INN on C1, Miller capacitor in, OUT drives GATE |
-| hold | high | low | low | GATE held on the 3 pF capacitor CH |
-| calibration trial | high | high | pulsed | INN on C2, Miller capacitor out, OUT preset to VLREF through 2 Mohm, D1 tied to D2 |
-| hand-back | high | low | high | capacitor back in, OUT returns to the held gate level |
+| hold | high | low | low | GATE held on the 3 pF capacitor CH, Miller capacitor open on the OUT side |
+| calibration trial, preset | high | high | high | INN on C2, second stage off, OUT tied to VLREF, D1 tied to D2 |
+| calibration trial, amplify | high | high | low | second stage on without compensation, OUT free to swing |
+| hand-back | high | low | high | INN back on C1, Miller capacitor's D1 side back on D1, OUT still at VLREF |
 
-With SHORT high, both plates of the Miller capacitor are disconnected, and the capacitor keeps its normal-mode charge through the calibration. During a preset, D1 is also tied to D2, so every trial starts from a balanced first stage rather than from the rail that the last trial left.
+### Calibration switches
+
+In calibration the OTA is an uncompensated preamplifier whose output is compared with VLREF. Before each trial, PRESET switches both halves of the second stage off (MN2S in MN2's source, MP2S in MP2's source) and ties OUT to VLREF through a transmission gate and 200 kohm of rhigh. With nothing to fight, OUT settles on VLREF within a few tens of ns and the preset draws no DC current from VLREF, so VREF is not lifted during the calibration. D1 is tied to D2 at the same time, so every trial starts from a balanced first stage. When PRESET falls, the second stage comes back and OUT moves away from VLREF in the direction of the residual offset. In normal mode MN2S and MP2S are fully on and drop a few mV.
+
+The Miller capacitor keeps its normal-mode voltage through the calibration. Its OUT side opens with HOLD and its D1 side moves onto D2 with SHORT, so neither plate floats at a level that junction leakage could move at 125 C. The OUT side closes again at the last edge, together with the second stage, so D1 lands on its closed-loop level from the capacitor's stored voltage. The hold switch follows HOLD through an RC of about 40 ns (1 Mohm, 37 fF), so it opens after the Miller switch at entry and closes some 40 ns after the second stage is back at the hand-back. By then OUT has settled on the capacitor's voltage, which is the held gate's level. COUT (96 fF) brings OUT to the capacitance that the latch's balance assumes.
+
+The hand-back therefore no longer depends on VLREF matching the closed-loop gate (VLREF sits 32 mV above it at tt and 68 mV at ff_hot).
 
 ### OTA ports
 
@@ -40,15 +47,17 @@ With SHORT high, both plates of the Miller capacitor are disconnected, and the c
 | TAIL | 1.5 to 2.1 V | pair sources and bulk |
 | OUT | 0 V to VDD | amplifier output, read by the latch |
 | GATE | 2.0 to 2.2 V | follower gate, held on CH |
-| VLREF | about GATE | preset level |
+| VLREF | 30 to 70 mV above GATE | preset level |
 | HOLD, SHORT, PRESET and complements | 0 or VDD | controls from the trim DAC's shifters |
 | IBIAS | 1 uA in at 27 C | bias, PTAT, ends in the diode MB1 |
 
 ## Trim DAC
 
-The reference current is VREF over a 4.1 Mohm rhigh. A small amplifier holds the resistor's top at VREF, and the current is mirrored from MREF, 64 units of 0.5u/4u, to binary sources of 1 to 32 units. A set bit steers its source into D1, a clear bit into D2, and one fixed unit always goes to D2. Code 32 thus puts 32 units on each side, and a higher code moves OUT down, like a higher INN. The step at the input is 2 Iu/gm of one pair device. Since both Iu and the PTAT tail come from rhigh, the step is VREF times a ratio of like resistors. The start-up device MSTART conducts only while the resistor's top is a threshold below VREF, and its current also ends in the resistor.
+The reference current is VREF over a 3.4 Mohm rhigh. A small amplifier holds the resistor's top at VREF, and the current is mirrored from MREF, 64 units of 0.5u/4u, to binary sources of 1 to 32 units. A set bit steers its source into D1, a clear bit into D2, and one fixed unit always goes to D2. Code 32 thus puts 32 units on each side, and a higher code moves OUT down, like a higher INN. The step at the input is 2 Iu/gm of one pair device. Since both Iu and the PTAT tail come from rhigh, the step is VREF times a ratio of like resistors. The start-up device MSTART conducts only while the resistor's top is a threshold below VREF, and its current also ends in the resistor.
 
-Code bits 0 to 4 and the controls go through `upshift` cells. Bit 5 passes an inverter on VDDD first and is taken from OUTB, so that with VDDD off the DAC sits at code 32 and the OTA in normal mode.
+The resistor was 4.1 Mohm in the first circuit, which gave a step of 0.288 mV at tt and 0.254 mV at ff_hot against the 0.28 to 0.40 mV window. At 3.4 Mohm the step is 1.2 times larger at every corner (see the results).
+
+The reference amplifier is a cell of its own (`dacamp`), and `trimdac` holds it and the rest of the DAC (`dacbank`). The loop bench wires the two cells individually and breaks the reference loop between RT and the amplifier's input. Code bits 0 to 4 and the controls go through `upshift` cells. Bit 5 passes an inverter on VDDD first and is taken from OUTB, so that with VDDD off the DAC sits at code 32 and the OTA in normal mode.
 
 | Port | Level | Function |
 |---|---|---|
@@ -59,6 +68,58 @@ Code bits 0 to 4 and the controls go through `upshift` cells. Bit 5 passes an in
 | HOLDH, HOLDHB, SHORTH, SHORTHB, PRESETH, PRESETHB | 0 or VDD | controls for the OTA |
 | D1, D2 | 0.5 to 0.8 V | current outputs into the first-stage loads |
 
+## Verification
+
+Each bench is a plain deck in `benches/`:
+
+| Bench | Deck | Prints |
+|---|---|---|
+| step | hokan_analog, code lines from kit buffers, DC sweep from code 31 to 33 | step_mv |
+| cal | hokan from a settled supply | done_us, offset_mv, code, glitch_mv |
+| cal_known | blocks wired as hokan, known offset vk_mv in series with INP, codes 31 and 33 forced through kit multiplexers before the SAR takes over | done_us, step_mv, offset33_mv, code, predicted, code_error |
+| loop | blocks wired as hokan_analog with its wire loads, both loops broken | pm_deg, pm_main_deg, pm_dac_deg, ugf_hz, dc_sign |
+
+In cal and cal_known the residual and the code are read in windows that start at DONE's rise, so a run without DONE has no figures and fails. The offset that a trial sees at code n is V(C1) - V(C2) in the closed loop at that code, the known source included, and the SAR must end on the highest code at which it is still positive. The predicted code is therefore 32 + ceil(offset33_mv / step_mv). cal_known runs at +2 and -2 mV. The step deck sweeps the code in DC because an operating point solved afresh at code 33 does not converge at ss_cold, and cal_known forces the codes in the transient because the co-simulation runs only once in an ngspice session.
+
+`make threshold` (`mk/threshold.mk`, `scripts/threshold.py`) runs cal_known at each corner with the known offset swept so that the offset at code 33 runs from -0.075 to +0.075 mV in 0.025 mV steps, plus one probe point at vk_mv = 0.3. The ideal decision threshold is 0 mV, and the target fails if the code change lies more than 0.05 mV from it. Results go to `build/threshold`.
+
 ## Results
 
-The figures below are from scratch decks of the earlier OTA cut and hold for the trim DAC only: the step at the input is 0.331 mV at tt, 0.333 mV at ss and 0.330 mV at ff at 27 C, and 0.321 to 0.353 mV from -40 to 125 C (decks `dac_<corner>_<temp>`, schematic). The OTA's figures in the macro come from the loop, cal and powerup benches and are listed in the README.
+Every figure below is from the schematic, one bench at one corner with `signoff sim signoff/hokan.toml BENCH --corner CORNER --samples 0 -j 1`, on the cells as committed with this note. The powerup runs add `--at vdd=` at the corner's own supply.
+
+| Figure | Window | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Trim step at the input (mV) | 0.28 to 0.40 | 0.344 | 0.360 | 0.304 | step |
+| Residual offset after calibration (mV) | at most 0.5 | 0.030 | 0.361 | 0.103 | cal |
+| Final code, no mismatch | | 32 | 31 | 32 | cal |
+| DONE after the start of the run (us) | | 36.505 | 36.506 | 36.505 | cal |
+| VREF glitch after DONE, settled supply (mV) | at most 50 | 0.65 | 1.08 | 1.49 | cal |
+| Known offset +2 mV: code, predicted | | 37, 37 | 37, 37 | 38, 38 | cal_known |
+| Known offset -2 mV: code, predicted | | 26, 26 | 26, 26 | 25, 25 | cal_known |
+| Phase margin, main loop (deg) | at least 45 | 78.1 | 79.1 | 78.6 | loop |
+| Phase margin, DAC reference loop (deg) | at least 45 | 68.8 | 70.3 | 66.8 | loop |
+| Unity-gain frequency, main loop (kHz) | | 171 | 103 | 364 | loop |
+| Sign of the DC loop gain, main loop | +1 | +1 | +1 | +1 | loop |
+| VREF 20 us after a 10 us ramp (V) | 1.10 to 1.30 | 1.2059 | 1.2090 | 1.2104 | startup, `--at ramp_us=10` |
+
+At ss_cold the offset at code 32 is within a few uV of zero, so code 31 and 32 are equally right and the residual is one step. The main loop's margin was 79.1 deg at tt in the first circuit without wire loads and is 78.1 deg with them.
+
+The powerup bench on the committed cells gives the figures below. At ff_hot it stops in the solver during the supply ramp (see the design failure notes), so the ff_hot column is from the previous commit of `cells/ota.spice`, which differs only in the Miller switch being one device on HOLD rather than two halves.
+
+| Figure | Limit | tt | ss_cold | ff_hot (previous commit) |
+|---|---|---|---|---|
+| glitch_mv | at most 50 | 0.64 | 1.09 | 1.48 |
+| ready_us | at most 100 | 38.4 | 50.1 | 35.5 |
+| vref_v | 1.10 to 1.30 | 1.2059 | 1.2098 | 1.2104 |
+| gate_droop_mv | | 0.79 | 0.89 | 0.88 |
+| code | | 32 | 31 | 32 |
+
+The decision threshold was taken with `make threshold` (`python3 scripts/threshold.py tt`, then `ss_cold ff_hot`), cal_known at each corner, schematic. The threshold lies between the last offset at code 33 that gave code 32 and the first that gave 33, and the ideal is 0 mV.
+
+| Corner | Code 32 up to (mV) | Code 33 from (mV) | Threshold (mV) |
+|---|---|---|---|
+| tt | -0.0250 | -0.0151 | -0.020 |
+| ss_cold | -0.0250 | +0.0250 | 0.000 |
+| ff_hot | -0.0499 | -0.0249 | -0.037 |
+
+The threshold is within 0.05 mV of the ideal at every corner, with ff_hot at the edge of its interval. The tt sweep ran partly before the Miller switch was split into halves, which changes nothing during the trials.
