@@ -102,7 +102,7 @@ Every figure below is from the schematic, one bench at one corner with `signoff 
 | Sign of the DC loop gain, main loop | +1 | +1 | +1 | +1 | loop |
 | VREF 20 us after a 10 us ramp (V) | 1.10 to 1.30 | 1.2059 | 1.2090 | 1.2104 | startup, `--at ramp_us=10` |
 
-At ss_cold the offset at code 32 is within a few uV of zero, so code 31 and 32 are equally right and the residual is one step. The main loop's margin was 79.1 deg at tt in the first circuit without wire loads and is 78.1 deg with them.
+The cal_known runs were made before the Miller switch was split into halves, which touches only the entry and hand-back edges and not the code. At ss_cold the offset at code 32 is within a few uV of zero, so code 31 and 32 are equally right and the residual is one step. The main loop's margin was 79.1 deg at tt in the first circuit without wire loads and is 78.1 deg with them.
 
 The powerup bench on the committed cells gives the figures below. At ff_hot it stops in the solver during the supply ramp (see the design failure notes), so the ff_hot column is from the previous commit of `cells/ota.spice`, which differs only in the Miller switch being one device on HOLD rather than two halves.
 
