@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include mk/sar.mk
 include mk/layout.mk
 include mk/rules.mk
+include mk/threshold.mk
 
 .PHONY: all deps powerup plots test pytest signoff clean spread tc-mismatch crossings
 

@@ -31,7 +31,7 @@ XMP2S SP2 PRESET VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=4p ad=4p ps=18u pd=18
 XMSN D1 SHORTB P VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
 XMSP D1 SHORT P VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
 XMSD P SHORT D2 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
-XRZ P Q VSS rppd w=0.5u l=40u b=0                                                        ; 20 kohm, zero near the follower pole
+XRZ P Q VSS rppd w=0.5u l=80u b=0                                                        ; 40 kohm, zero near the follower pole and the C1 pole of the extracted core
 XCC Q QO cap_cmim w=73u l=73u                                                            ; 8 pF, UGF near 0.2 MHz at the core's gain of 0.36
 * Two halves in parallel, one on HOLD and one on its delayed copy, so the OUT side
 * opens only after the hold switch and closes at once.
