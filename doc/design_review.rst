@@ -142,3 +142,97 @@ finding that only a later corner, mismatch or layout run can cover says so.
        tests run it on small layouts in tests/cases/ that break each rule and one that
        keeps them.
      - make rules on build/layout/core.gds: 0 violations; tests/test_rules.py.
+   * - L1
+     - Q6 on VB with its emitter into R3 made no curvature term: 0.04 to 0.18 mV of base
+       current term and a straight 19.7 uV/K from its emitter current.
+     - high
+     - Q6 rebuilt as 48 units in the common-centroid array, base on the foot node X of the
+       emitter string (R2 one unit of 24), emitter through R0 (85 ohm), IB6 taken from R3's
+       current, collector fed by a second follower. The bow was measured without Q6 first.
+     - tc bench at tt, extracted core: bow 7.17 ppm/C with Q6 against 26.21 ppm/C with its
+       base tied off, box TC 7.63 against 27.61 ppm/C (rows bow, bow_without_q6,
+       tc_without_q6, tc_stretch; doc/core.md).
+   * - L2
+     - VREF spread 14 mV against 4 mV, dominated by the rhigh collector and ratio
+       resistors.
+     - high
+     - Every ratio resistor of the core in rows of equal rppd units, mirrored about their
+       centres; Q2 48 units, Q1 192 units.
+     - make spread (doc/records/spread.md, schematic, code 32): HBT 2.97, collector loads
+       1.24, emitter string 0.87, divider 0.45 mV, rss of the core's groups 3.36 mV. The
+       calibrated spread is the vref_spread row (README).
+   * - L3
+     - The crossings of passives against transistors failed the TC limit (73 and
+       49.5 ppm/C).
+     - high
+     - rppd for the core current, Q6's hot-end term, Rt cut to 18.6 kohm so the base
+       currents of Q1 and Q2 add about 0.3 mV, and both crossings as corners of
+       signoff/crossings.toml with the tc and function rows.
+     - tc row of signoff/crossings.toml at cross_cold and cross_hot (README); make crossings
+       (doc/records/crossings.md).
+   * - L4
+     - Mismatch samples stopped with 'timestep too small', leaving two rows without a
+       verdict.
+     - high
+     - gear with gmin 1e-11 and a 10 fF shunt on every node; self-heating off and the
+       all-VSS dummies left out of the extracted core; the macro's benches run through
+       hokan.bench, which repeats a stopped run with a tighter Newton tolerance and prints
+       how many repeats it took (doc/failures.md).
+     - every corner and mismatch sample of signoff/hokan.toml gives a value (README,
+       closing run).
+   * - L5
+     - The offset rows could not tell a calibration from none; step_mv was not printed.
+     - medium
+     - The cal bench reads the residual in a window that starts at DONE's rise, so a run
+       without DONE fails; step bench (rows trim_step); known-offset bench with a source in
+       series with INP in the deck (row cal_known at +2 and -2 mV).
+     - step_mv, cal_known.code_error and cal.offset_mv at every corner (README, doc/ota.md).
+   * - L6
+     - The 2 Mohm output preset lost to the live second stage, so each decision was a slew
+       race (threshold -0.06 to -0.13 mV) and the hand-back glitch reached 55.9 mV at ff_hot.
+     - medium
+     - Both halves of the second stage are switched off while PRESET is high and OUT is
+       tied to VLREF; the Miller capacitor rejoins with HOLD and the hold switch closes
+       about 40 ns after the second stage is back.
+     - make threshold (doc/ota.md): threshold -0.020, 0.000 and -0.037 mV at tt, ss_cold and
+       ff_hot, run on the schematic of the first core before the core was rebuilt;
+       glitch_mv from the powerup bench at every corner (README).
+   * - L7
+     - The loop bench broke only the main loop and left out the wire loads.
+     - medium
+     - The loop bench carries hokan_analog's wire loads and breaks the trim DAC's reference
+       loop too; pm_deg is the least margin. With the extracted core's collector wiring the
+       main loop had 44.2 deg at ff_hot, so the nulling resistor went from 20 to 40 kohm.
+     - row stability at every corner (README).
+   * - L8
+     - With each sample trimmed, the box TC reached 59 ppm/C in two of six seeds.
+     - medium
+     - As L2.
+     - make tc-mismatch (doc/records/tc_mismatch.md), extracted core.
+   * - P1
+     - Q6's collector current (33 to 40 uA at 125 C) had nowhere to go.
+     - high
+     - A second NMOS follower feeds Q6's collector from VDD. Its gate is on VCORE rather than
+       GATE, because GATE rises with the start-up overshoot and took VCE6 to 1.61 V at
+       ss_cold and 3.6 V.
+     - vce rows (powerup vce_max_v) at every corner and at ss_cold with 3.6 V (README);
+       idd at tt.
+   * - P2
+     - With rppd the bow turns concave, and a hot-end term cannot flatten all of it.
+     - high
+     - The bow was measured without Q6 first (26.2 ppm/C, S-shaped: a concave 1.2 mV and a
+       4 mV rise from the Q1 array's collector-substrate leakage above 100 C); Q6 cancels
+       the rise and the concave residue stays.
+     - bow rows of the tc bench (7.17 against 26.21 ppm/C at tt, extracted core).
+   * - P3
+     - A unit Q6 never turns on, because the foot node reaches only 0.50 V at 125 C.
+     - medium
+     - Q6 is 48 units, R2 is one unit of the 24 in the string, so X reaches 0.535 V at
+       125 C.
+     - tc bench bow rows; doc/core.md.
+   * - P4
+     - Five corners in the main configuration did not fit CI's time.
+     - medium
+     - The crossings run as a recorded make target, and only tc and function stay in CI in
+       signoff/crossings.toml.
+     - CI's wall and CPU time, printed by .ci/run (README).

@@ -1,20 +1,20 @@
 # hokan-ref
 
-hokan-ref is a 1.2 V class bandgap reference hard macro for the reference input of a sensor ADC on IHP SG13G2. It runs from 3.0 to 3.6 V on sg13_hv MOS and npn13G2 HBTs, drives 10 pF, and trims its own error amplifier at power-up with a 6-bit SAR written in SystemVerilog. The core is a Brokaw pair whose base currents, drawn through the top resistor of the VREF divider, add the curvature term of a transistor whose beta varies exponentially with temperature. The fitted dEG of npn13G2 is negative (beta falls as it heats), so the term adds rather than subtracts.
+hokan-ref is a 1.2 V class bandgap reference hard macro for the reference input of a sensor ADC on IHP SG13G2. It runs from 3.0 to 3.6 V on sg13_hv MOS and npn13G2 HBTs, drives 10 pF, and trims its own error amplifier at power-up with a 6-bit SAR written in SystemVerilog. The core is a Brokaw pair of unit HBTs with every ratio resistor in rppd. Its curvature term is the base current of Q6, a 48-unit transistor whose base sits on the foot node of the emitter string: Q6 turns on toward the hot end and takes its base current out of R3's current, and since the fitted dEG of npn13G2 is negative (beta falls as it heats) the term grows faster than Q6's collector current. The core is drawn by a klayout.db script, and every bench of the macro simulates it extracted.
 
 ```
  VDD --+----------------------------+-------------------------+
        |                            |                         |
-   +---+---+ VCORE +----------------+--------+ C1,C2 +--------+----+ GATE +----------+
-   |  iso  +------>| core: Q1 128 u, Q2 32 u  +------>|  ota        +----->| follower +--> VREF (10 pF)
-   +---+---+       | R1 R2 R3, Q6 R0, Rc1 Rc2 |       |  + trimdac  |      +----+-----+
-       | bias      | Rt/Rb -> VB, pair M1 M2  |<--D1--+  (lv->hv)   |   VLREF |
-   +---+-----+     +--------------------------+       +--+-------+--+         |
-   | startup +--kick into D1, POK                        |OUT    ^ code, hold, short, preset
-   +---------+----------------------------------> latch <+-------+---- VLREF
-                                   CLK AND latch_en -->|  cmp, pokl (hv->lv)
-                                                       v
-                             VDDD, CLK, RST_N --> sar (SystemVerilog, d_cosim) --> CODE[5:0], DONE
+   +---+---+ VCORE +----------------+---------+ C1,C2 +-------+-----+ GATE +-----------+
+   |  iso  +------>| core (drawn): Q1 192 u,   +------>|  ota        +----->| follower  +--> VREF (10 pF)
+   +---+---+       | Q2 48 u, Q6 48 u, rppd     |       |  + trimdac  |      | + Q6 feed |
+       | bias      | rows, pair M1 M2, Rt/Rb    |<--D1--+  (lv->hv)   |      +--+-----+--+
+   +---+-----+     +----------------------------+       +--+-------+--+   VLREF |  Q6C |
+   | startup +--kick into D1, POK                          |OUT    ^ code, hold, short, preset
+   +---------+------------------------------------> latch <+-------+---- VLREF
+                                     CLK AND latch_en -->|  cmp, pokl (hv->lv)
+                                                         v
+                               VDDD, CLK, RST_N --> sar (SystemVerilog, d_cosim) --> CODE[5:0], DONE
 ```
 
 ## Ports
@@ -53,18 +53,24 @@ What is unmet or not built is listed in `signoff/pending`, which CI prints. The 
 
 ## Tools and commands
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 (with pytest and matplotlib, which the Makefile installs from PyPI when missing), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool of this workplace. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 (with pytest and matplotlib, which the Makefile installs from PyPI when missing), a Python with the klayout module named by `$PYTHON_EXE`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool of this workplace. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
-- `make` runs the main job: the SAR is built for Icarus, the macro powers up and calibrates at typical (`signoff sim signoff/hokan.toml powerup --corner tt`), VREF, the code and the ready time are printed, and `doc/powerup_tt.png` is plotted.
-- `make test` runs the tests of the measurement code and then `signoff run` whole on each configuration in `signoff/`.
+- `make` runs the main job: the SAR is built for Icarus, the core is drawn and extracted, the macro powers up and calibrates at typical (`signoff sim signoff/hokan.toml powerup --corner tt --samples 0`), and `doc/powerup_tt.png` is plotted.
+- `make test` runs the tests of the measurement code and of the rule script, the rule script on the drawn core (`make rules`), and then `signoff run` whole on each configuration in `signoff/`: `core.toml` (the drawn core, kind analog), `crossings.toml` (the two crossings of passives against transistors) and `hokan.toml` (the macro).
+- `make layout` draws the core into `build/layout/core.gds`, and `make extracted` writes the extracted netlist that the macro's benches simulate.
+- `make spread`, `make tc-mismatch`, `make crossings` and `make threshold` run the sweeps that are too long for CI and write their tables to `doc/records/` and `doc/ota.md`.
+
+The macro's benches are plain ngspice decks in `benches/`. Signoff runs them through `hokan.bench`, which puts the corner's header and netlist ahead of the deck, repeats a run that ngspice stops with 'timestep too small' with a tighter Newton tolerance, and starts an operating point from a short power-up where the circuit's DC solution does not converge from scratch.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| cells | one block a file, hand-written SPICE; `core_array.spice` is typed out by `scripts/gen_core_array.py` |
+| cells | one block a file, hand-written SPICE; `core_array.spice` and `core_res.spice` are typed out by `scripts/gen_core_array.py` |
+| layout | `core.py`, the klayout.db script that draws the core, and `rules.py`, the project's own check of LU.b and the wide-metal spacings |
 | rtl | the SAR state machine and its d_cosim wrapper |
 | benches | plain ngspice decks, one a bench |
-| hokan | measurement code (box TC, ready time, glitch, beta fit) and the tc command bench |
-| signoff | the configuration, the copied locked limits and the pending list |
-| doc | design notes, the design review table, first measurements, design failures, plots |
+| hokan | measurement code (box TC, bow, ready time, glitch, beta fit), the command benches and the recorded sweeps |
+| signoff | the configurations, the copied locked limits, the shared cell and bench list in `macro/` and the pending list |
+| tests | tests of the measurement code and the rule script; `cases/` holds the rule script's test layouts and the planted faults |
+| doc | design notes, the design review table, design failures, records of the long sweeps, plots |

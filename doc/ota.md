@@ -16,7 +16,7 @@ The pair loads C2 with about 0.24 pF (tt, schematic, deck `cin_tt`).
 
 ## OTA
 
-The OTA is a plain two-stage Miller amplifier. The NMOS mirror ML1/ML2 loads the pair, D1 is the first-stage output, and MN2 with the PMOS source MP2 (4 uA) is the second stage. MN2 is three loads wide at three times their current, so D1 balances at D2's level and the systematic offset stays small. Compensation is an 8 pF MIM capacitor with a 20 kohm rppd zero resistor.
+The OTA is a plain two-stage Miller amplifier. The NMOS mirror ML1/ML2 loads the pair, D1 is the first-stage output, and MN2 with the PMOS source MP2 (4 uA) is the second stage. MN2 is three loads wide at three times their current, so D1 balances at D2's level and the systematic offset stays small. Compensation is an 8 pF MIM capacitor with a 40 kohm rppd zero resistor. The extracted core carries about 450 fF of wiring on each collector node, which puts a pole near 1.3 MHz on C1, and with the first 20 kohm the main loop kept only 44.2 deg at ff_hot (loop bench, extracted core); 40 kohm gives 55.6 deg there.
 
 The core's gain from VREF to C1 - C2 is only about 0.36 V/V (scratch deck at tt, schematic), so the loop crosses near 170 kHz with 8 pF and keeps a slew rate of 0.25 V/us at D1. An earlier cut of this cell fed only 1/16 of the pair current to a clamped high-impedance node. It met its own block decks with a stand-in core of gain 1 to 10, but in the macro it could not follow the start-up kick and the loop relaxed (see the design failure notes).
 
@@ -85,7 +85,7 @@ In cal and cal_known the residual and the code are read in windows that start at
 
 ## Results
 
-Every figure below is from the schematic, one bench at one corner with `signoff sim signoff/hokan.toml BENCH --corner CORNER --samples 0 -j 1`, on the cells as committed with this note. The powerup runs add `--at vdd=` at the corner's own supply.
+Every figure below is from the schematic, one bench at one corner with `signoff sim signoff/hokan.toml BENCH --corner CORNER --samples 0 -j 1`, with this OTA and trim DAC around the first core (rhigh ratio resistors, 32 Q2 units, nulling resistor 20 kohm), before the core was rebuilt and drawn. The figures of the macro with the rebuilt, extracted core are in the README. The powerup runs add `--at vdd=` at the corner's own supply.
 
 | Figure | Window | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
