@@ -34,17 +34,21 @@ def box_tc_ppm(temps_c, vref):
     return (max(vref) - min(vref)) / (mean * span) * 1e6
 
 
+def _line(xs, ys, flat):
+    """Least-squares straight line through (xs, ys): slope, mean x, mean y."""
+    count = len(xs)
+    mean_x, mean_y = sum(xs) / count, sum(ys) / count
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise MeasureError(flat)
+    return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread, mean_x, mean_y
+
+
 def bow_ppm(temps_c, vref):
     """Box of VREF less its least-squares straight line, in ppm/C of the mean."""
     temps_c, vref = _checked(temps_c, vref, least=3)
-    count = len(temps_c)
-    mean_t, mean_v = sum(temps_c) / count, sum(vref) / count
-    spread = sum((t - mean_t) ** 2 for t in temps_c)
-    if spread == 0:
-        raise MeasureError("the temperatures span nothing")
-    slope = sum((t - mean_t) * (v - mean_v) for t, v in zip(temps_c, vref)) / spread
-    residue = [v - mean_v - slope * (t - mean_t) for t, v in zip(temps_c, vref)]
-    return box_tc_ppm(temps_c, [mean_v + r for r in residue])
+    slope, mean_t, mean_v = _line(temps_c, vref, "the temperatures span nothing")
+    return box_tc_ppm(temps_c, [v - slope * (t - mean_t) for t, v in zip(temps_c, vref)])
 
 
 # BETA FIT
@@ -58,13 +62,7 @@ def beta_fit(temps_c, beta):
     if any(b <= 0 for b in beta):
         raise MeasureError("beta must be positive")
     xs = [1.0 / (BOLTZMANN_EV * (t + KELVIN)) for t in temps_c]
-    ys = [math.log(b) for b in beta]
-    count = len(xs)
-    mean_x, mean_y = sum(xs) / count, sum(ys) / count
-    spread = sum((x - mean_x) ** 2 for x in xs)
-    if spread == 0:
-        raise MeasureError("one temperature only")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    slope, mean_x, mean_y = _line(xs, [math.log(b) for b in beta], "one temperature only")
     return math.exp(mean_y - slope * mean_x), -slope
 
 
