@@ -16,7 +16,7 @@ FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 # RERUNS
 # ngspice stops this macro with 'timestep too small' at points that move with any
 # change of tolerance or time step, a few ns after a clock edge or while a regenerative
-# node flips, in about one run of ten. A stopped run is repeated with a slightly
+# node flips (14 of the 34 power-ups of one whole run stopped so). A stopped run is repeated with a slightly
 # different Newton tolerance and node shunt, and the run prints how many repeats it took.
 RERUNS = ["", ".option reltol=7e-4", ".option reltol=5e-4 cshunt=2e-14",
           ".option reltol=8.5e-4 cshunt=1.5e-14", ".option reltol=6e-4 cshunt=5e-15"]
