@@ -1,7 +1,7 @@
 * Power-up of hokan from a supply ramp of ramp_us, calibration and settling. VDDD is up
 * before VDD and VREF carries 10 pF. Figures are printed by hokan.powerup.
 .include macro.inc
-.param tstop={(ramp_us + 70) * 1u}
+.param tstop={(ramp_us + 80) * 1u}
 
 * SUPPLIES
 VVDD VDDSRC 0 PWL(0 0 2u 0 {2u + ramp_us * 1u} {vdd})

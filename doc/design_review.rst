@@ -149,8 +149,8 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - Q6 rebuilt as 48 units in the common-centroid array, base on the foot node X of the
        emitter string (R2 one unit of 24), emitter through R0 (85 ohm), IB6 taken from R3's
        current, collector fed by a second follower. The bow was measured without Q6 first.
-     - tc bench at tt, extracted core: bow 7.17 ppm/C with Q6 against 26.21 ppm/C with its
-       base tied off, box TC 7.63 against 27.61 ppm/C (rows bow, bow_without_q6,
+     - tc bench at tt, extracted core: bow 7.33 ppm/C with Q6 against 26.29 ppm/C with its
+       base tied off, box TC 7.47 against 27.52 ppm/C (rows bow, bow_without_q6,
        tc_without_q6, tc_stretch; doc/core.md).
    * - L2
      - VREF spread 14 mV against 4 mV, dominated by the rhigh collector and ratio
@@ -223,7 +223,7 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - The bow was measured without Q6 first (26.2 ppm/C, S-shaped: a concave 1.2 mV and a
        4 mV rise from the Q1 array's collector-substrate leakage above 100 C); Q6 cancels
        the rise and the concave residue stays.
-     - bow rows of the tc bench (7.17 against 26.21 ppm/C at tt, extracted core).
+     - bow rows of the tc bench (7.33 against 26.29 ppm/C at tt, extracted core).
    * - P3
      - A unit Q6 never turns on, because the foot node reaches only 0.50 V at 125 C.
      - medium

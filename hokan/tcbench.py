@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from hokan.measure import MeasureError, bow_ppm, box_tc_ppm, read_table
+from hokan.bench import final_voltages
 from hokan.spice import ROOT, STDCELLS, environment, run, sar_model, value
 
 PRINTED = [-40, 0, 27, 75, 100, 125]
@@ -35,12 +36,13 @@ RRST RSTSRC RSTIN 1k
 XRSTBUF RST_N RSTIN VDDD 0 sg13g2_buf_1
 XANALOG VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET CMP POKL hokan_analog
 XSAR VDDD 0 CLK RST_N POKL CMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET LATCH_EN DONE sar_logic
-XGATE LCLK CLK LATCH_EN VDDD 0 sg13g2_and2_1
+XGATE LCLK CLK LATCH_EN VDDD 0 sg13g2_nor2b_1
 CLOAD VREF 0 10p
 .control
 set xtrtol=7
-save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 100n 70u
+save all
+tran 100n 90u
+write calibrate.raw
 let done_v = v(done)[length(v(done)) - 1]
 let c0 = v(code0)[length(v(done)) - 1]
 let c1 = v(code1)[length(v(done)) - 1]
@@ -65,6 +67,7 @@ RVDDD VDDDSRC VDDD 10
 {ties}
 XANALOG VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET CMP POKL hokan_analog
 CLOAD VREF 0 10p
+{nodesets}
 .control
 save v(vref)
 dc temp 27 125 1
@@ -117,6 +120,12 @@ def main(argv):
     ties = [f"XTIE{bit} CODE{bit} VDDD 0 sg13g2_tie{'hi' if code >> bit & 1 else 'lo'}" for bit in range(6)]
     ties += [f"XTIE{name} {name} VDDD 0 sg13g2_tielo" for name in ("HOLD", "SHORT", "PRESET", "LCLK")]
     ties = "\n".join(ties)
+
+    # The sweep's operating point at 27 C starts from the calibrated state, because the
+    # macro's DC solution does not converge from scratch at every corner.
+    nodes = final_voltages("calibrate.raw")
+    common["nodesets"] = "".join(f".nodeset v({name})={level:.6g}\n" for name, level in nodes.items()
+                                 if name.startswith("xanalog.") or name == "vref")
 
     # SWEEPS AT THE HELD CODE
     # DC steps out from 27 C, each point starting from the last, so the loop stays on

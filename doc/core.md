@@ -31,11 +31,11 @@ Q6's base sits on the foot node X of the emitter string and its emitter returns 
 
 | Figure (tc bench, tt, extracted core) | With Q6 | Q6's base on its emitter |
 |---|---|---|
-| Box TC (ppm/C) | 7.63 | 27.61 |
-| Bow, box less the least-squares line (ppm/C) | 7.17 | 26.21 |
-| VREF at -40, 27 and 125 C (V) | 1.2319, 1.2328, 1.2323 | |
+| Box TC (ppm/C) | 7.47 | 27.52 |
+| Bow, box less the least-squares line (ppm/C) | 7.33 | 26.29 |
+| VREF at -40, 27 and 125 C (V) | 1.2311, 1.2321, 1.2316 | |
 
-Run: `signoff sim signoff/hokan.toml tc --corner tt --samples 0`, extracted core, calibrated code 31.
+Run: `signoff sim signoff/hokan.toml tc --corner tt --samples 0`, extracted core, calibrated code 32.
 
 ## Layout
 

@@ -32,7 +32,7 @@ Power-up and tc runs stopped at random points with 'timestep too small' reported
 
 ## Collector-substrate leakage of the larger Q1 array
 
-With 192 Q1 units, each carrying about 7 nA, the collector-substrate leakage of the array at 125 C is a few percent of Q1's current. The loop holds the collector drops equal, so the leakage raises the effective collector ratio M, and VREF rose by about 4 mV between 100 and 125 C with Q6's base tied off. Q6 was sized against this rise rather than against the concave bow alone: 48 units on the foot node X of the emitter string, with R2 one unit of 24, so X reaches 0.535 V at 125 C. The tc bench at tt (extracted core) gives 7.6 ppm/C with Q6 and 27.6 ppm/C with its base tied off.
+With 192 Q1 units, each carrying about 7 nA, the collector-substrate leakage of the array at 125 C is a few percent of Q1's current. The loop holds the collector drops equal, so the leakage raises the effective collector ratio M, and VREF rose by about 4 mV between 100 and 125 C with Q6's base tied off. Q6 was sized against this rise rather than against the concave bow alone: 48 units on the foot node X of the emitter string, with R2 one unit of 24, so X reaches 0.535 V at 125 C. The tc bench at tt (`signoff sim signoff/hokan.toml tc --corner tt --samples 0`, extracted core) gives 7.5 ppm/C with Q6 and 27.5 ppm/C with its base tied off.
 
 ## VCE of Q6 during the start-up overshoot
 
@@ -77,3 +77,7 @@ In cal_known, an `op` or a `dc` sweep before the transient made the SAR's Icarus
 ## Timestep too small in the HBT array, again
 
 With the new OTA the solver stopped in the first Q1 unit in several runs, mostly at compare edges of the calibration: cal at ff_hot, cal_known at ss_cold (at the code edge at 0.5 us, which also fell on a clock edge). cal and cal_known now set method=gear, with which every run since has gone through. The powerup bench stopped at ff_hot at 35.0 us before COUT was added, at 18.3 us at ss_cold after it, and at 10.4 us at ff_hot (still in the supply ramp) after a change that only splits the Miller switch in two halves. That deck does not set method=gear. Small netlist changes move the stop from one corner to another, so the cause lies in the solver rather than in any one edge of the OTA.
+
+## Wrong trim codes from the latch clock gate
+
+With the output preset repaired, a power-up at tt (tc bench's calibration, extracted core) ended on code 40 instead of 32, and mismatch sample 13 of the power-up on code 7. The latch clock was CLK AND LATCH_EN. LATCH_EN falls a flip-flop delay after the rising CLK edge at which the SAR samples CMP, so the gate gave a pulse of a few ns there. That pulse reset and re-armed the StrongARM while the SAR read CMP, and in one trial it flipped the SR latch without a decision (RP and RQ both high), so the SAR kept a bit that OUT, sitting at the lower rail, had refused. The gate is now a kit NOR2B with LCLK = !CLK AND LATCH_EN: the latch evaluates on the falling edge in the middle of the compare cycle, 1.5 cycles after the preset is released, and has no pulse at the edge where the SAR samples.

@@ -45,7 +45,7 @@ The comparator does not load OUT with its evaluation charge. OUT and VLREF are s
 
 The clock phases need no extra logic. The up-shifter raises CK before it lowers CKB and raises CKB before it lowers CK, because each slow PMOS pull-up waits for the fast pull-down on the other side. The switches follow CK through two inverters (SW), and the tail and the reset devices follow CKB inverted (EV). The switches therefore open 2.5 to 3.8 ns before the tail turns on and close 3.2 to 4.3 ns after the reset (schematic, `runs/h3/lat/phase_*.sp`, the four cases below).
 
-The StrongARM has an NMOS input pair (1/0.5 um), because 2.4 V of common mode at VDD 3.0 V leaves no room for a PMOS pair. The tail is long (0.5/2 um), so the pair works near weak inversion and the integration phase has gain. The regeneration nodes RP and RQ are reset to VDD while CLK is low. Each drives one inverter, so both see the same load whatever state the SR latch holds. A NOR SR latch follows and holds the decision until the next evaluation.
+The StrongARM has an NMOS input pair (1/0.5 um), because 2.4 V of common mode at VDD 3.0 V leaves no room for a PMOS pair. The tail is long (0.5/2 um), so the pair works near weak inversion and the integration phase has gain. The regeneration nodes RP and RQ are reset to VDD while CLK is low. Each drives one inverter, so both see the same load whatever state the SR latch holds. A NOR SR latch follows and holds the decision until the next evaluation. In the macro the latch clock is !CLK AND LATCH_EN (a kit NOR2B in `hokan`), so the latch evaluates on the falling edge of the chip clock in the middle of the SAR's compare cycle, and nothing clocks it at the rising edge where the SAR samples CMP.
 
 The hv to lv shifters are sg13_hv inverters on VDDD (PMOS 1/0.45 um, NMOS 0.3/0.45 um). A VDD-level high on the gate simply turns the PMOS off. A `sg13g2_inv_1` on VDDD follows each one, so no thin-oxide device sees VDD.
 
