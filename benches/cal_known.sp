@@ -47,11 +47,11 @@ XMUX4 CODE4 SAR4 F4 FORCE VDDD 0 sg13g2_mux2_1
 XMUX5 CODE5 SAR5 F5 FORCE VDDD 0 sg13g2_mux2_1
 
 * BLOCKS
-XCORE VCORE VREF VB C1 C2 INP INN TAIL D1 D2 0 core
+XCORE VCORE VREF VB C1 C2 INP INN TAIL D1 D2 Q6C E1 E2 X Q6E 0 core
 VKNOWN INP C2 DC {vk_mv * 1m}
 XOTA VDD C1 C2 INN D1 D2 TAIL OUT GATE VLREF HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB IB_OTA 0 ota
 XDAC VDD VDDD VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB D1 D2 0 trimdac
-XFOL VDD GATE VREF VLREF IB_FOL 0 follower
+XFOL VDD GATE VREF VLREF Q6C VCORE IB_FOL 0 follower
 XSTART VDD VCORE VREF D1 IB_OTA IB_FOL IB_ISO POK 0 startup
 XISO VDD VREF VCORE IB_ISO 0 iso
 XLATCH VDD VDDD LCLK OUT VLREF POK CMP POKL 0 latch
@@ -61,7 +61,6 @@ CLOAD VREF 0 10p
 
 * WIRE LOADS AS IN HOKAN_ANALOG
 CW_VREF VREF 0 30f
-CW_VB VB 0 10f
 CW_C1 C1 0 15f
 CW_C2 C2 0 20f
 CW_INN INN 0 10f
@@ -72,6 +71,7 @@ CW_OUT OUT 0 20f
 CW_GATE GATE 0 15f
 CW_VLREF VLREF 0 20f
 CW_VCORE VCORE 0 20f
+CW_Q6C Q6C 0 15f
 
 * The offset that a trial sees at code n is V(C1) - V(C2) in the closed loop at that
 * code, the known source included. The SAR must end on the highest code whose offset

@@ -126,7 +126,7 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - high
      - Every ratio resistor of the core is rppd, and both crossings are corners of
        signoff/crossings.toml, as L3.
-     - tc row of signoff/crossings.toml at cross_cold and cross_hot; make crossings.
+     - tc row of signoff/crossings.toml at cross_cold and cross_hot (32.09 and 27.53 ppm/C).
    * - R3
      - The VCE limit is never checked at 3.6 V and -40 C, its worst case, nor the shifters at
        VDD 3.6 V with VDDD 1.08 V.
@@ -168,8 +168,8 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - rppd for the core current, Q6's hot-end term, Rt cut to 18.6 kohm so the base
        currents of Q1 and Q2 add about 0.3 mV, and both crossings as corners of
        signoff/crossings.toml with the tc and function rows.
-     - tc row of signoff/crossings.toml at cross_cold and cross_hot (README); make crossings
-       (doc/records/crossings.md).
+     - tc row of signoff/crossings.toml: 32.09 ppm/C at cross_cold and 27.53 ppm/C at
+       cross_hot (closing CI run, extracted core).
    * - L4
      - Mismatch samples stopped with 'timestep too small', leaving two rows without a
        verdict.
