@@ -9,7 +9,7 @@ from pathlib import Path
 
 from hokan.measure import MeasureError, bow_ppm, box_tc_ppm, read_table
 from hokan.bench import final_voltages
-from hokan.spice import ROOT, STDCELLS, environment, run, sar_model, value
+from hokan.spice import RERUNS, ROOT, STDCELLS, environment, run, sar_model, value, with_options
 
 PRINTED = [-40, 0, 27, 75, 100, 125]
 Q6_UNITS = 48
@@ -92,18 +92,21 @@ def without_q6(netlist):
 
 
 def sweep(common, ties, name):
-    """VREF at every 1 C from -40 to 125 C, stepping out from 27 C in DC."""
-    run(SWEEP.format(ties=ties, **common), name)
-    up_t, (up_v,) = read_table("up.txt", 1)
-    down_t, (down_v,) = read_table("down.txt", 1)
-    temps = [round(t) for t in down_t[::-1] + up_t[1:]]
-    vrefs = down_v[::-1] + up_v[1:]
-    if temps != list(range(-40, 126)):
-        raise MeasureError(f"{name}: the sweep did not cover -40 to 125 C in 1 C steps")
-    if min(vrefs) < 1.0:
-        raise MeasureError(f"{name}: the sweep left the operating branch (VREF under 1 V)")
-    Path(f"{name}.txt").write_text("".join(f"{t} {v:.7f}\n" for t, v in zip(temps, vrefs)))
-    return temps, vrefs
+    """VREF at every 1 C from -40 to 125 C, stepping out from 27 C in DC. A sweep whose DC
+    continuation falls to the zero-current state is repeated with the next tolerance of
+    hokan.spice.RERUNS."""
+    for extra in RERUNS:
+        run(with_options(SWEEP.format(ties=ties, **common), extra), name)
+        up_t, (up_v,) = read_table("up.txt", 1)
+        down_t, (down_v,) = read_table("down.txt", 1)
+        temps = [round(t) for t in down_t[::-1] + up_t[1:]]
+        vrefs = down_v[::-1] + up_v[1:]
+        if temps != list(range(-40, 126)):
+            raise MeasureError(f"{name}: the sweep did not cover -40 to 125 C in 1 C steps")
+        if min(vrefs) >= 1.0:
+            Path(f"{name}.txt").write_text("".join(f"{t} {v:.7f}\n" for t, v in zip(temps, vrefs)))
+            return temps, vrefs
+    raise MeasureError(f"{name}: every sweep left the operating branch (VREF under 1 V)")
 
 
 def main(argv):
@@ -131,15 +134,22 @@ def main(argv):
     # DC steps out from 27 C, each point starting from the last, so the loop stays on
     # its operating branch. A fresh transient for every temperature stalled the solver.
     temps, vrefs = sweep(common, ties, "sweep")
+    # The comparison with Q6 tied off feeds printed rows only, so its failure is reported
+    # and leaves those rows without a value rather than voiding the tc row.
     common["netlist"] = without_q6(netlist)
-    _, bare = sweep(common, ties, "sweep_no_q6")
+    try:
+        _, bare = sweep(common, ties, "sweep_no_q6")
+    except MeasureError as error:
+        print(f"no comparison without Q6: {error}", file=sys.stderr)
+        bare = None
 
     print(f"code = {code}")
     print(f"reruns = {repeats}")
     print(f"tc_ppm = {box_tc_ppm(temps, vrefs):.3f}")
     print(f"bow_ppm = {bow_ppm(temps, vrefs):.3f}")
-    print(f"tc_ppm_no_q6 = {box_tc_ppm(temps, bare):.3f}")
-    print(f"bow_ppm_no_q6 = {bow_ppm(temps, bare):.3f}")
+    if bare:
+        print(f"tc_ppm_no_q6 = {box_tc_ppm(temps, bare):.3f}")
+        print(f"bow_ppm_no_q6 = {bow_ppm(temps, bare):.3f}")
     for temp in PRINTED:
         print(f"vref_{'m' if temp < 0 else ''}{abs(temp)}c = {vrefs[temp + 40]:.6f}")
     return 0
