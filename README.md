@@ -32,24 +32,31 @@ hokan-ref is a 1.2 V class bandgap reference hard macro for the reference input 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) in one whole `signoff run signoff/hokan.toml` of this tree. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives and HBT wcs) and ff_hot (3.6 V, 125 C, bcs). The mismatch column is over 30 fixed-seed samples at tt. Nothing here comes from the model, which is not built yet.
+Every figure below is from one whole run of `.ci/run` on a clean clone of this tree (the closing CI run), that is `signoff run` on `signoff/core.toml`, `signoff/crossings.toml` and `signoff/hokan.toml`. Every bench of the macro simulates the extracted core (Magic's netlist with self-heating off and the all-VSS dummies left out), with the other blocks as schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives and HBT wcs) and ff_hot (3.6 V, 125 C, bcs). The mismatch column is over 30 fixed-seed samples at tt. Nothing here comes from the model, which is not built yet.
 
-| Figure | Specification | tt | ss_cold | ff_hot | Mismatch at tt | Source |
-|---|---|---|---|---|---|---|
-| VREF after calibration (V) | 1.10 to 1.30 | 1.2059 | 1.2089 | 1.2104 | sigma 14.0 mV over 22 samples (limit 4 mV), unmet | schematic |
-| Box TC, -40 to 125 C (ppm/C) | at most 40 | 16.7 | 30.3 | 12.7 | | schematic |
-| Residual OTA input offset (mV) | at most 0.5 | 0.037 | 0.010 | 0.102 | 0.000 to 0.181 over 25 samples, 5 samples did not run | schematic |
-| Ready time from VDD at 3.0 V, 10 us ramp (us) | at most 100 | 39.7 | 50.8 | 37.0 | | schematic |
-| Supply current at 3.3 V (uA) | at most 70 | 43.4 | | | | schematic |
-| PSRR at 1 kHz (dB) | at least 55 | 84.3 | 80.3 | 89.9 | | schematic |
-| Phase margin, main loop, 10 pF (deg) | at least 45 | 79.1 | 80.1 | 80.2 | | schematic |
-| Highest npn13G2 VCE, ramp included (V) | at most 1.5 | 1.072 | 1.080 (1.109 at 3.6 V) | 1.173 | | schematic |
-| VREF 20 us after a 10 us and a 1 ms ramp, trim at 32 (V) | 1.10 to 1.30 | 1.2059, 1.2059 | 1.2090, 1.2089 | 1.2104, 1.2104 | | schematic |
-| Output noise 0.1 to 10 Hz, estimate from .noise (uV rms) | printed | 41.5 | | | | schematic |
-| sigma(dVBE) of two unit HBTs (mV) | printed | | | | 3.50 | schematic |
-| dEG of the beta(T) fit (meV) | printed | -52.1 | -50.9 | -55.1 | | schematic, `signoff sim ... beta` |
+| Figure | Specification | tt | ss_cold | ff_hot | Mismatch at tt |
+|---|---|---|---|---|---|
+| VREF after calibration, 10 us ramp (V) | 1.10 to 1.30 | 1.2321 | 1.2370 | 1.2273 | sigma 4.93 mV (limit 4 mV), unmet |
+| Box TC, -40 to 125 C (ppm/C) | at most 40, 15 stretch | 7.47 | 15.25 | 13.44 | |
+| Bow with Q6, box less its line (ppm/C) | printed | 7.33 | 7.79 | 11.18 | |
+| Box TC with Q6's base on its emitter (ppm/C) | printed | 27.32 | 50.93 | 21.86 | |
+| Residual OTA input offset (mV) | at most 0.5 | 0.027 | 0.367 | 0.100 | 0.011 to 0.623, unmet (seed 12) |
+| Trim step at the OTA input (mV) | 0.28 to 0.40 (design) | 0.352 | 0.368 | 0.308 | |
+| Known offset of +2 and -2 mV, code error (codes) | at most 1 (design) | 0, 0 | 0, 0 | 0, 1 | |
+| Ready time from VDD at 3.0 V, 10 us ramp (us) | at most 100 | 38.4 | 60.5 | 35.2 | |
+| Hand-back glitch of VREF (mV) | at most 50 (design) | 0.78 | 0.87 | 0.86 | |
+| Supply current (uA) | at most 70 at tt | 54.2 | 31.9 | 205.8 | |
+| PSRR at 1 kHz (dB) | at least 55 | 80.2 | 73.4 | 84.2 | |
+| Least phase margin, main and trim DAC loops (deg) | at least 45 | 70.1 | 71.2 | 55.6 | |
+| Highest npn13G2 VCE, ramp included (V) | at most 1.5 | 1.010 | 1.020 (1.046 at 3.6 V) | 1.135 | |
+| VREF 20 us after a 10 us and a 1 ms ramp, trim at 32 (V) | 1.10 to 1.30 | 1.2321, 1.2321 | 1.2614, 1.2361 | 1.2273, 1.2273 | |
+| VREF after a 1 ms ramp with calibration (V) | 1.10 to 1.30 | 1.2321 | 1.2370 | 1.2273 | |
+| VDD when the trim starts on a 1 ms ramp (V) | at least 2.75 (design) | 2.988 | 2.996 | 2.983 | |
+| Output noise 0.1 to 10 Hz, estimate from .noise (uV rms) | printed | 37.2 | | | |
 
-What is unmet or not built is listed in `signoff/pending`, which CI prints. The power-up at typical and VREF over temperature are plotted in `doc/powerup_tt.png` and `doc/vref_temperature_tt.png` from the same run.
+At the crossings of passives against transistors (`signoff/crossings.toml`) the box TC is 32.09 ppm/C at cross_cold and 27.53 ppm/C at cross_hot, and VREF 1.2410 and 1.2196 V. The drawn core passes the kit's DRC deck and LVS, and its own row, the VREF at which its collectors balance, lies from 1.2315 to 1.2359 V over the corners. The supply current at ff_hot includes Q6's collector current. The closing run took 55 minutes of wall time and 297 minutes of CPU on 8 cores, over the 200 minutes that CI allows for a 2-core machine.
+
+What is unmet or not built is listed in `signoff/pending`, which CI prints. The power-up at typical and VREF over temperature are plotted in `doc/powerup_tt.png` and `doc/vref_temperature_tt.png`, and the drawn core in `doc/core_layout.png`.
 
 ## Tools and commands
 
