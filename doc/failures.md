@@ -81,3 +81,7 @@ With the new OTA the solver stopped in the first Q1 unit in several runs, mostly
 ## Wrong trim codes from the latch clock gate
 
 With the output preset repaired, a power-up at tt (tc bench's calibration, extracted core) ended on code 40 instead of 32, and mismatch sample 13 of the power-up on code 7. The latch clock was CLK AND LATCH_EN. LATCH_EN falls a flip-flop delay after the rising CLK edge at which the SAR samples CMP, so the gate gave a pulse of a few ns there. That pulse reset and re-armed the StrongARM while the SAR read CMP, and in one trial it flipped the SR latch without a decision (RP and RQ both high), so the SAR kept a bit that OUT, sitting at the lower rail, had refused. The gate is now a kit NOR2B with LCLK = !CLK AND LATCH_EN: the latch evaluates on the falling edge in the middle of the compare cycle, 1.5 cycles after the preset is released, and has no pulse at the edge where the SAR samples.
+
+## Wrong codes after some power-ups (open)
+
+In the closing CI run, mismatch seeds 24 and 28 ended the 10 us power-up on codes 15 and 7, while the cal bench, which calibrates from a settled supply, ended on 31 and 26 for the same seeds. VREF then sat 15 to 18 mV high, and sigma over the 30 samples came to 4.93 mV against 4 mV, or 2.68 mV without those two. Seed 12 ends the cal bench on code 31 with 0.623 mV of residual offset, a code from where the step puts it. The cause of either is not found yet. Both rows stand in the pending list.
