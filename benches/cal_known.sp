@@ -26,7 +26,7 @@ XRSTBUF RST_N RSTIN VDDD 0 sg13g2_buf_1
 * Bits 1 to 4 follow A and bit 5 its complement, so A high forces code 31 and A low
 * 33. The SAR takes the code lines at 11.75 us, while it still waits for the loop to
 * settle, so the forced codes cost no extra time. A second operating point cannot
-* be used, because the co-simulation runs only once in a session.
+* be used, because the co-simulation runs only once in one ngspice process.
 VFORCE FORCESRC 0 PWL(0 {vddd} 11.75u {vddd} 11.755u 0)
 RFORCE FORCESRC FORCEIN 1k
 XFORCEBUF FORCE FORCEIN VDDD 0 sg13g2_buf_1

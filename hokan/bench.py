@@ -9,8 +9,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy
-
 from hokan import powerup, spice
 from hokan.measure import MeasureError, read_table
 
@@ -31,7 +29,7 @@ def expanded(path):
 def deck_text(deck, header, netlist, sar):
     """Title, then the corner's header and netlist, the kit's cells and the SAR model ahead of
     the deck's own lines, so that their subcircuits win over the deck's copies."""
-    title, body = deck.read_text().split("\n", 1)
+    title = deck.read_text().split("\n", 1)[0]
     body = expanded(deck).split("\n", 1)[1]
     stdcells = os.path.expandvars(spice.STDCELLS)
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{stdcells}"',
@@ -52,24 +50,6 @@ def settle_deck(text, microseconds):
     return text[:start] + settle + text[end:]
 
 
-def final_voltages(raw):
-    """Node voltages at the last point of an ngspice binary raw file, device-internal nodes
-    left out."""
-    data = Path(raw).read_bytes()
-    start = data.find(b"Binary:\n")
-    if start < 0:
-        raise MeasureError(f"{raw} is not a binary raw file")
-    lines = data[:start].decode(errors="replace").splitlines()
-    count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
-    points = int(next(line for line in lines if line.startswith("No. Points")).split(":")[1])
-    first = lines.index("Variables:") + 1
-    names = [lines[first + index].split("\t")[2] for index in range(count)]
-    values = numpy.frombuffer(data[start + 8:start + 8 + 8 * count * points], dtype=numpy.float64)
-    last = values.reshape(points, count)[-1]
-    return {name[2:-1]: value for name, value in zip(names, last)
-            if name.startswith("v(") and "#" not in name and not name.startswith("v(n.")}
-
-
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m hokan.bench")
     parser.add_argument("deck")
@@ -84,8 +64,7 @@ def main(argv):
     repeats = 0
     if args.settle:
         _, repeats = spice.run(settle_deck(text, args.settle), "settle")
-        nodes = final_voltages("settle.raw")
-        Path("settle.inc").write_text("".join(f".nodeset v({name})={value:.6g}\n" for name, value in nodes.items()))
+        Path("settle.inc").write_text(spice.nodesets(spice.final_voltages("settle.raw")))
         text = spice.with_options(text, f'.include "{Path("settle.inc").resolve()}"')
     log, more = spice.run(text, "run")
     repeats += more

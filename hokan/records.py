@@ -12,12 +12,12 @@ from datetime import date
 from pathlib import Path
 
 from hokan.measure import MeasureError
+from hokan.spice import figures as printed
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build/records"
 RECORDS = ROOT / "doc/records"
 SAMPLES = 30
-FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # DEVICE GROUPS OF THE SPREAD
 # Each group keeps its own mismatch; every other kit device gets mm_ok=0.
@@ -49,7 +49,7 @@ def figures(folder):
     for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if path.exists():
-            found.update((name, float(value)) for name, value in FIGURE.findall(path.read_text()))
+            found.update(printed(path.read_text()))
     return found
 
 

@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy
+
 from hokan.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,8 +18,9 @@ FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 # RERUNS
 # ngspice stops this macro with 'timestep too small' at points that move with any
 # change of tolerance or time step, a few ns after a clock edge or while a regenerative
-# node flips (14 of the 34 power-ups of one whole run stopped so). A stopped run is repeated with a slightly
-# different Newton tolerance and node shunt, and the run prints how many repeats it took.
+# node flips (14 of the 34 power-ups of one whole run stopped so). A stopped run is
+# repeated with a slightly different Newton tolerance and node shunt, and the run prints
+# how many repeats it took.
 RERUNS = ["", ".option reltol=7e-4", ".option reltol=5e-4 cshunt=2e-14",
           ".option reltol=8.5e-4 cshunt=1.5e-14", ".option reltol=6e-4 cshunt=5e-15"]
 
@@ -77,3 +80,26 @@ def environment():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
     return header, netlist, vddd
+
+
+def final_voltages(raw):
+    """Node voltages at the last point of an ngspice binary raw file, device-internal nodes
+    left out."""
+    data = Path(raw).read_bytes()
+    start = data.find(b"Binary:\n")
+    if start < 0:
+        raise MeasureError(f"{raw} is not a binary raw file")
+    lines = data[:start].decode(errors="replace").splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
+    points = int(next(line for line in lines if line.startswith("No. Points")).split(":")[1])
+    first = lines.index("Variables:") + 1
+    names = [lines[first + index].split("\t")[2] for index in range(count)]
+    values = numpy.frombuffer(data[start + 8:start + 8 + 8 * count * points], dtype=numpy.float64)
+    last = values.reshape(points, count)[-1]
+    return {name[2:-1]: value for name, value in zip(names, last)
+            if name.startswith("v(") and "#" not in name and not name.startswith("v(n.")}
+
+
+def nodesets(nodes):
+    """.nodeset lines for a map of node voltages."""
+    return "".join(f".nodeset v({name})={level:.6g}\n" for name, level in nodes.items())

@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 from hokan.measure import MeasureError, bow_ppm, box_tc_ppm, read_table
-from hokan.bench import final_voltages
-from hokan.spice import RERUNS, ROOT, STDCELLS, environment, run, sar_model, value, with_options
+from hokan.spice import (RERUNS, ROOT, STDCELLS, environment, final_voltages, nodesets, run, sar_model,
+                         value, with_options)
 
 PRINTED = [-40, 0, 27, 75, 100, 125]
 Q6_UNITS = 48
@@ -127,8 +127,8 @@ def main(argv):
     # The sweep's operating point at 27 C starts from the calibrated state, because the
     # macro's DC solution does not converge from scratch at every corner.
     nodes = final_voltages("calibrate.raw")
-    common["nodesets"] = "".join(f".nodeset v({name})={level:.6g}\n" for name, level in nodes.items()
-                                 if name.startswith("xanalog.") or name == "vref")
+    common["nodesets"] = nodesets({name: level for name, level in nodes.items()
+                                   if name.startswith("xanalog.") or name == "vref"})
 
     # SWEEPS AT THE HELD CODE
     # DC steps out from 27 C, each point starting from the last, so the loop stays on

@@ -1,8 +1,8 @@
 import pytest
 
-from hokan.bench import final_voltages, settle_deck
+from hokan.bench import settle_deck
 from hokan.measure import MeasureError
-from hokan.spice import figures, with_options
+from hokan.spice import figures, final_voltages, with_options
 
 DECK = """title
 VVDD VDDSRC 0 {vdd} AC 1

@@ -70,7 +70,7 @@ The step bench gave 0.288 mV at tt, 0.301 mV at ss_cold and 0.254 mV at ff_hot a
 
 A second `op` at code 33 after one at code 31 ended in NaN at ss_cold, and so did a first `op` at code 33, with the first circuit's OTA and DAC as well. The step bench now sweeps a code source in DC from code 31 to 33, so each point starts from the last one.
 
-## Co-simulation runs once in a session
+## Co-simulation runs once in an ngspice process
 
 In cal_known, an `op` or a `dc` sweep before the transient made the SAR's Icarus simulation refuse the transient ("This VVP simulation has already run and can not be reused"). The forced codes are now applied at the start of the transient, during the SAR's settling wait.
 

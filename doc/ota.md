@@ -79,7 +79,7 @@ Each bench is a plain deck in `benches/`:
 | cal_known | blocks wired as hokan, known offset vk_mv in series with INP, codes 31 and 33 forced through kit multiplexers before the SAR takes over | done_us, step_mv, offset33_mv, code, predicted, code_error |
 | loop | blocks wired as hokan_analog with its wire loads, both loops broken | pm_deg, pm_main_deg, pm_dac_deg, ugf_hz, dc_sign |
 
-In cal and cal_known the residual and the code are read in windows that start at DONE's rise, so a run without DONE has no figures and fails. The offset that a trial sees at code n is V(C1) - V(C2) in the closed loop at that code, the known source included, and the SAR must end on the highest code at which it is still positive. The predicted code is therefore 32 + ceil(offset33_mv / step_mv). cal_known runs at +2 and -2 mV. The step deck sweeps the code in DC because an operating point solved afresh at code 33 does not converge at ss_cold, and cal_known forces the codes in the transient because the co-simulation runs only once in an ngspice session.
+In cal and cal_known the residual and the code are read in windows that start at DONE's rise, so a run without DONE has no figures and fails. The offset that a trial sees at code n is V(C1) - V(C2) in the closed loop at that code, the known source included, and the SAR must end on the highest code at which it is still positive. The predicted code is therefore 32 + ceil(offset33_mv / step_mv). cal_known runs at +2 and -2 mV. The step deck sweeps the code in DC because an operating point solved afresh at code 33 does not converge at ss_cold, and cal_known forces the codes in the transient because the co-simulation runs only once in an ngspice process.
 
 `make threshold` (`mk/threshold.mk`, `scripts/threshold.py`) runs cal_known at each corner with the known offset swept so that the offset at code 33 runs from -0.075 to +0.075 mV in 0.025 mV steps, plus one probe point at vk_mv = 0.3. The ideal decision threshold is 0 mV, and the target fails if the code change lies more than 0.05 mV from it. Results go to `build/threshold`.
 
