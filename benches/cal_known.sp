@@ -74,19 +74,21 @@ CW_VCORE VCORE 0 20f
 CW_Q6C Q6C 0 15f
 
 * The offset that a trial sees at code n is V(C1) - V(C2) in the closed loop at that
-* code, the known source included. The SAR must end on the highest code whose offset
-* is still positive, which the step and the offset at 33 predict. The code is read
-* just after DONE, so a run without DONE has no code and fails.
+* code, the known source included, plus half a step from the trim DAC's rounding unit.
+* The SAR must end on the highest code whose offset is still above minus half a step,
+* which the step and the offset at 33 predict. The code is read just after DONE, so a
+* run without DONE has no code and fails.
 .control
-save v(c1) v(c2) v(done) v(sar0) v(sar1) v(sar2) v(sar3) v(sar4) v(sar5)
+save v(c1) v(c2) v(done) v(sar0) v(sar1) v(sar2) v(sar3) v(sar4) v(sar5) v(lclk) v(cmp)
 tran 100n 37.5u
+wrdata latch.txt v(lclk) v(cmp)
 let difference = v(c2) - v(c1)
 meas tran below avg difference from=0 to=0.5u
 meas tran above avg difference from=10.75u to=11.75u
 let offset31_mv = -1000 * below
 let offset33_mv = -1000 * above
 let step_mv = (offset31_mv - offset33_mv) / 2
-let predicted = 32 + ceil(offset33_mv / step_mv)
+let predicted = 32 + ceil(offset33_mv / step_mv + 0.5)
 
 meas tran done_at when v(done)=0.54 rise=1
 let done_us = 1e6 * done_at

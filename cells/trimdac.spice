@@ -74,4 +74,13 @@ XMW5B N5 B5B D2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * The fixed unit always goes to D2, so code 32 gives 32 units on each side.
 XMWH NH VDD D2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; matches the bit switches
 
+* ROUNDING UNIT
+* One code moves two units between D1 and D2, so one more unit into D2 during the trials
+* sets the tried code half a step lower. The SAR keeps the highest code whose trial
+* still asks for more, so it now ends on the code nearest to zero offset, and the
+* residual is within half a step instead of one. In normal mode the unit is dumped.
+XMSR NR PG VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                ; 1 unit, half a step at the input
+XMWRA NR SHORTH D2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; matches the bit switches
+XMWRB NR SHORTHB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; dumps the unit in normal mode
+
 .ends dacbank

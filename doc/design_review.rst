@@ -177,7 +177,9 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - gear with gmin 1e-11 and a 10 fF shunt on every node; self-heating off and the
        all-VSS dummies left out of the extracted core; the macro's benches run through
        hokan.bench, which repeats a stopped run with a tighter Newton tolerance and prints
-       how many repeats it took (doc/failures.md).
+       how many repeats it took (doc/failures.md). The benches that calibrate also write
+       the latch clock and CMP, and a run in which the latch reversed a held decision (a
+       solver artefact that cost mismatch seeds 24 and 28 a bit) is repeated at reltol 1e-4.
      - every corner and mismatch sample of signoff/hokan.toml gives a value (README,
        closing run).
    * - L5

@@ -1,7 +1,7 @@
 """A plain deck of benches/ run as a signoff command bench, so that a run that the solver
 stops can be repeated (hokan.spice.RERUNS).
 
-python3 -m hokan.bench DECK [--post powerup]
+python3 -m hokan.bench DECK [--post powerup] [--latch] [--settle US]
 """
 import argparse
 import os
@@ -54,6 +54,8 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m hokan.bench")
     parser.add_argument("deck")
     parser.add_argument("--post", choices=["powerup"])
+    parser.add_argument("--latch", action="store_true",
+                        help="the deck writes latch.txt; repeat a run whose latch reversed a decision")
     parser.add_argument("--settle", type=float, metavar="US",
                         help="start the operating point from a power-up of this length")
     args = parser.parse_args(argv[1:])
@@ -66,7 +68,7 @@ def main(argv):
         _, repeats = spice.run(settle_deck(text, args.settle), "settle")
         Path("settle.inc").write_text(spice.nodesets(spice.final_voltages("settle.raw")))
         text = spice.with_options(text, f'.include "{Path("settle.inc").resolve()}"')
-    log, more = spice.run(text, "run")
+    log, more = spice.run(text, "run", vddd if args.latch else None)
     repeats += more
     failed = FAILED_MEASURE.search(log)
     if failed:

@@ -113,6 +113,26 @@ def glitch(times, values, start, final=None):
     return max(after)
 
 
+# CALIBRATION LATCH
+
+def reversals(times, clock, decision, level, window):
+    """Times at which decision crosses level other than within window after a rise of
+    clock, counted from the first rise of clock: a latch that changed its mind while its
+    inputs were held."""
+    times, clock = _checked(times, clock)
+    _, decision = _checked(times, decision)
+    if window <= 0:
+        raise MeasureError("the decision window must be positive")
+    rise, found = None, []
+    for index in range(1, len(times)):
+        if clock[index - 1] < level <= clock[index]:
+            rise = times[index]
+        changed = (decision[index - 1] < level) != (decision[index] < level)
+        if changed and rise is not None and times[index] - rise > window:
+            found.append(times[index])
+    return found
+
+
 # FILES
 
 def read_table(path, columns):

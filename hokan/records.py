@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from datetime import date
 from pathlib import Path
 
@@ -33,6 +34,7 @@ GROUPS = {
 CELLS = ["core.spice", "core_array.spice", "core_res.spice", "ota.spice", "trimdac.spice",
          "upshift.spice", "follower.spice", "startup.spice", "iso.spice", "latch.spice"]
 
+TREE = ["an unknown tree"]  # set when the run starts
 CROSSING_BENCHES = ["psrr", "loop", "noise", "startup", "cal", "powerup", "tc"]
 
 
@@ -73,11 +75,18 @@ def sigma(values):
     return math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
 
 
+def tree():
+    """The commit that the run simulated, marked when the working tree differed from it."""
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                          capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "an unknown tree"
+
+
 def write_record(name, title, command, lines):
     RECORDS.mkdir(parents=True, exist_ok=True)
     text = [f"# {title}", "",
-            f"Written by `{command}` (hokan/records.py) on {date.today().isoformat()}, from the schematic "
-            "unless a line says otherwise. Do not edit by hand.", ""] + lines
+            f"Written by `{command}` (hokan/records.py) on {date.today().isoformat()} from commit "
+            f"{TREE[0]}, from the schematic unless a line says otherwise. Do not edit by hand.", ""] + lines
     (RECORDS / f"{name}.md").write_text("\n".join(text) + "\n")
     print("\n".join(text))
 
@@ -210,17 +219,22 @@ def tc_mismatch(jobs):
 def crossings(jobs):
     lines = ["Each bench run once at each crossing of passives against transistors "
              "(signoff/crossings.toml corners), extracted core, no mismatch.", ""]
+    runs = {}
     for corner in ("cross_cold", "cross_hot"):
-        lines += [f"## {corner}", "", "| Bench | Figures |", "|---|---|"]
         for bench in CROSSING_BENCHES:
             out = BUILD / "crossings" / corner / bench
             shutil.rmtree(out, ignore_errors=True)
             command = ["signoff", "sim", "signoff/crossings.toml", bench, "--corner", corner,
-                       "--samples", "0", "-j", str(jobs), "--out", str(out)]
+                       "--samples", "0", "-j", "1", "--out", str(out)]
             if bench == "startup":
                 command += ["--at", "ramp_us=10"]
-            run(command)
-            folders = sorted((out / "spec" / bench).glob(f"{corner}*"))
+            runs[corner, bench] = command
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(run, runs.values()))
+    for corner in ("cross_cold", "cross_hot"):
+        lines += [f"## {corner}", "", "| Bench | Figures |", "|---|---|"]
+        for bench in CROSSING_BENCHES:
+            folders = sorted((BUILD / "crossings" / corner / bench / "spec" / bench).glob(f"{corner}*"))
             found = {}
             for folder in folders:
                 found.update(figures(folder))
@@ -235,6 +249,7 @@ def main(argv):
     parser.add_argument("record", choices=["spread", "tc-mismatch", "crossings"])
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv[1:])
+    TREE[0] = tree()
     {"spread": spread, "tc-mismatch": tc_mismatch, "crossings": crossings}[args.record](args.jobs)
     return 0
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from hokan.measure import MeasureError
+from hokan.measure import MeasureError, read_table, reversals
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -47,19 +47,45 @@ def with_options(deck, extra):
     return deck.rstrip() + "\n" + extra + "\n"
 
 
-def run(deck, name):
-    """Run deck as name.sp; return its log and the number of repeats it took."""
-    for repeat, extra in enumerate(RERUNS):
+# REVERSED DECISIONS
+# With its inputs held, the calibration latch cannot change its decision until its
+# clock rises again. ngspice at reltol 1e-3 now and then accepts a Newton solution on
+# the far side of the regenerated latch, on a long time step or on the first step after
+# a clock breakpoint: mismatch seeds 24 and 28 of the power-up lost a bit so. A run in
+# which the latch reversed is repeated at reltol 1e-4 (doc/failures.md).
+TIGHT = [".option reltol=1e-4", ".option reltol=1e-4 cshunt=2e-14",
+         ".option reltol=1.5e-4 cshunt=1.5e-14", ".option reltol=8e-5 cshunt=5e-15"]
+LATCH_TABLE = "latch.txt"
+DECISION_NS = 100  # the latch decides within this time of its clock's rise
+
+
+def run(deck, name, vddd=None):
+    """Run deck as name.sp; return its log and the number of repeats it took. With vddd,
+    the deck writes the latch clock and decision to latch.txt, and a run in which the latch
+    reversed a decision is repeated at the tighter tolerances."""
+    extras = list(RERUNS)
+    for repeat in range(len(RERUNS)):
         path = Path(f"{name}.sp")
-        path.write_text(with_options(deck, extra))
+        path.write_text(with_options(deck, extras[repeat]))
         done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
         log = done.stdout + done.stderr
         Path(f"{name}.{repeat}.log" if repeat else f"{name}.log").write_text(log)
         if not done.returncode and not FAILED.search(log):
-            return log, repeat
+            found = latch_reversals(vddd) if vddd else []
+            if not found:
+                return log, repeat
+            Path(f"{name}.{repeat}.reversals").write_text("".join(f"{t:.9g}\n" for t in found))
+            extras = extras[:repeat + 1] + TIGHT
+            continue
         if not STALLED.search(log):
             raise MeasureError(f"ngspice failed on {name}.sp (see {name}.log)")
-    raise MeasureError(f"ngspice stopped {name}.sp on every one of {len(RERUNS)} runs")
+    raise MeasureError(f"ngspice stopped {name}.sp, or its latch reversed, on every one of {len(RERUNS)} runs")
+
+
+def latch_reversals(vddd):
+    """Times at which the latch of the last run changed its decision outside its window."""
+    times, (clock, decision) = read_table(LATCH_TABLE, 2)
+    return reversals(times, clock, decision, vddd / 2, DECISION_NS * 1e-9)
 
 
 def figures(log):

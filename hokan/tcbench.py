@@ -1,5 +1,5 @@
 """tc bench: calibrate hokan at the corner's temperature, then hold the code and sweep
--40 to 125 C in 1 C steps, once as built and once with Q6's base tied to its emitter.
+-40 to 125 C in 1 C steps, once as built and once with Q6's bases held at its emitter.
 Runs as a signoff command bench: reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 $SIGNOFF_DIR."""
 import os
@@ -41,8 +41,15 @@ CLOAD VREF 0 10p
 .control
 set xtrtol=7
 save all
+stop when v(done) > 0.54
 tran 100n 90u
+let done_time = time[length(time) - 1]
+delete all
+let end_time = done_time + 5u
+stop when time > $&end_time
+resume
 write calibrate.raw
+wrdata latch.txt v(lclk) v(cmp)
 let done_v = v(done)[length(v(done)) - 1]
 let c0 = v(code0)[length(v(done)) - 1]
 let c1 = v(code1)[length(v(done)) - 1]
@@ -55,11 +62,13 @@ print done_v c0 c1 c2 c3 c4 c5
 .end
 """
 
-SWEEP = """* tc bench: code held, temperature swept
+SWEEP = """* tc bench: code held, {what}
+.global knob
 .include "{header}"
 .include "{netlist}"
 .include "{analog}"
 .include "{stdcells}"
+VKNOB knob 0 {knob}
 VVDD VDDSRC 0 {{vdd}}
 RVDD VDDSRC VDD 10
 VVDDD VDDDSRC 0 {{vddd}}
@@ -69,34 +78,49 @@ XANALOG VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRES
 CLOAD VREF 0 10p
 {nodesets}
 .control
-save v(vref)
-dc temp 27 125 1
-wrdata up.txt v(vref)
-dc temp 27 -40 -1
-wrdata down.txt v(vref)
+{control}
 .endc
 .end
 """
 
+TEMPERATURES = """save v(vref)
+dc temp 27 125 1
+wrdata up.txt v(vref)
+dc temp 27 -40 -1
+wrdata down.txt v(vref)"""
 
-def without_q6(netlist):
-    """A copy of the netlist with every Q6 unit's base on its emitter."""
+HOLD_OFF = """save all
+dc vknob 0 1 0.25
+write knob.raw"""
+
+
+def with_knob(netlist):
+    """A copy of the netlist in which every Q6 unit's base hangs from X through a source of
+    knob times V(Q6E) - V(X): knob 0 is the core as built, knob 1 holds the bases at the
+    emitter, and X still carries the base current either way."""
     text = Path(netlist).read_text()
-    pattern = r"(?im)^(x\S+\s+q6c\s+)\S+(\s+(\S+)\s+\S+\s+npn13g2\b)"
-    text, count = re.subn(pattern, r"\1\3\2", text)
-    if count != Q6_UNITS:
-        raise MeasureError(f"{count} Q6 units found in the netlist, {Q6_UNITS} expected")
-    path = Path("no_q6.spice").resolve()
+    pattern = r"(?im)^(x\S+\s+q6c\s+)(\S+)(\s+(\S+)\s+\S+\s+npn13g2\b.*)$"
+    units = list(re.finditer(pattern, text))
+    if len(units) != Q6_UNITS:
+        raise MeasureError(f"{len(units)} Q6 units found in the netlist, {Q6_UNITS} expected")
+    base, emitter = units[0][2], units[0][4]
+    if any(unit[2] != base or unit[4] != emitter for unit in units):
+        raise MeasureError("the Q6 units do not share one base and one emitter node")
+    end = units[-1].end()
+    source = f"\nBQ6 Q6B {base} V = V(knob) * (V({emitter}) - V({base}))"
+    text = text[:end] + source + text[end:]
+    text = re.sub(pattern, r"\1Q6B\3", text)
+    path = Path("knob.spice").resolve()
     path.write_text(text)
     return str(path)
 
 
-def sweep(common, ties, name):
+def sweep(common, name):
     """VREF at every 1 C from -40 to 125 C, stepping out from 27 C in DC. A sweep whose DC
     continuation falls to the zero-current state is repeated with the next tolerance of
     hokan.spice.RERUNS."""
     for extra in RERUNS:
-        run(with_options(SWEEP.format(ties=ties, **common), extra), name)
+        run(with_options(SWEEP.format(what="temperature swept", control=TEMPERATURES, **common), extra), name)
         up_t, (up_v,) = read_table("up.txt", 1)
         down_t, (down_v,) = read_table("down.txt", 1)
         temps = [round(t) for t in down_t[::-1] + up_t[1:]]
@@ -109,6 +133,17 @@ def sweep(common, ties, name):
     raise MeasureError(f"{name}: every sweep left the operating branch (VREF under 1 V)")
 
 
+def sweep_without_q6(common):
+    """The same sweep with Q6's bases held at its emitter. Its operating point at 27 C is
+    carried over from the calibrated state by a DC sweep of knob from 0 to 1, because one
+    solved afresh with the bases tied off failed at tt."""
+    run(SWEEP.format(what="Q6 turned off at 27 C", control=HOLD_OFF, **common), "hold_off")
+    nodes = final_voltages("knob.raw")
+    held = dict(common, knob=1, nodesets=nodesets(
+        {name: level for name, level in nodes.items() if name.startswith("xanalog.") or name == "vref"}))
+    return sweep(held, "sweep_no_q6")
+
+
 def main(argv):
     header, netlist, vddd = environment()
     sar = sar_model()
@@ -116,7 +151,7 @@ def main(argv):
                   stdcells=os.path.expandvars(STDCELLS), supplies=SUPPLIES)
 
     # CALIBRATION
-    log, repeats = run(CALIBRATE.format(sar=sar, **common), "calibrate")
+    log, repeats = run(CALIBRATE.format(sar=sar, **common), "calibrate", vddd)
     if value(log, "done_v") < vddd / 2:
         raise MeasureError("calibration did not finish")
     code = sum(1 << bit for bit in range(6) if value(log, f"c{bit}") > vddd / 2)
@@ -133,12 +168,12 @@ def main(argv):
     # SWEEPS AT THE HELD CODE
     # DC steps out from 27 C, each point starting from the last, so the loop stays on
     # its operating branch. A fresh transient for every temperature stalled the solver.
-    temps, vrefs = sweep(common, ties, "sweep")
-    # The comparison with Q6 tied off feeds printed rows only, so its failure is reported
+    common.update(netlist=with_knob(netlist), knob=0, ties=ties)
+    temps, vrefs = sweep(common, "sweep")
+    # The comparison with Q6 held off feeds printed rows only, so its failure is reported
     # and leaves those rows without a value rather than voiding the tc row.
-    common["netlist"] = without_q6(netlist)
     try:
-        _, bare = sweep(common, ties, "sweep_no_q6")
+        _, bare = sweep_without_q6(common)
     except MeasureError as error:
         print(f"no comparison without Q6: {error}", file=sys.stderr)
         bare = None

@@ -1,4 +1,7 @@
-"""Decision threshold at the code 32/33 boundary: python3 scripts/threshold.py CORNER ..."""
+"""Decision threshold at the code 32/33 boundary: python3 scripts/threshold.py CORNER ...
+
+The trim DAC's rounding unit sets the tried code half a step low, so the SAR should move
+from 32 to 33 where the closed-loop offset at code 33 is minus half a step."""
 import csv
 import os
 import re
@@ -9,7 +12,7 @@ CONFIG = "signoff/hokan.toml"
 BENCH = "cal_known"
 OUT = "build/threshold"
 PROBE_MV = 0.3
-TARGETS_MV = [-0.075, -0.05, -0.025, 0.025, 0.05, 0.075]  # offset at code 33, ideal threshold 0
+TARGETS_MV = [-0.075, -0.05, -0.025, 0.025, 0.05, 0.075]  # offset at code 33 from the ideal threshold
 LIMIT_MV = 0.05
 
 
@@ -29,11 +32,12 @@ def simulate(corner, known_mv):
 def sweep(corner):
     probe = simulate(corner, PROBE_MV)
     if "error" in probe:
-        return [probe], None
+        return [probe], None, None
     shift = probe["offset33_mv"] - PROBE_MV
-    rows = [probe] + [simulate(corner, round(target - shift, 4)) for target in TARGETS_MV]
+    ideal = -probe["step_mv"] / 2
+    rows = [probe] + [simulate(corner, round(ideal + target - shift, 4)) for target in TARGETS_MV]
     rows = sorted(rows, key=lambda row: row["known_mv"])
-    return rows, threshold(rows)
+    return rows, threshold(rows), ideal
 
 
 def threshold(rows):
@@ -49,7 +53,7 @@ def main(corners):
     os.makedirs(OUT, exist_ok=True)
     status = 0
     for corner in corners:
-        rows, bounds = sweep(corner)
+        rows, bounds, ideal = sweep(corner)
         with open(os.path.join(OUT, f"{corner}.csv"), "w", newline="") as handle:
             writer = csv.writer(handle)
             writer.writerow(["known_mv", "offset33_mv", "step_mv", "code", "error"])
@@ -67,8 +71,8 @@ def main(corners):
         else:
             middle = (bounds[0] + bounds[1]) / 2
             print(f"{corner}: code changes between {bounds[0]:+.4f} and {bounds[1]:+.4f} mV, "
-                  f"threshold {middle:+.4f} mV")
-            if abs(middle) > LIMIT_MV:
+                  f"threshold {middle - ideal:+.4f} mV from minus half a step ({ideal:+.4f} mV)")
+            if abs(middle - ideal) > LIMIT_MV:
                 status = 1
     return status
 

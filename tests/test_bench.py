@@ -1,8 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from hokan.bench import settle_deck
 from hokan.measure import MeasureError
 from hokan.spice import figures, final_voltages, with_options
+from hokan.tcbench import with_knob
 
 DECK = """title
 VVDD VDDSRC 0 {vdd} AC 1
@@ -51,3 +54,28 @@ def test_raw_file_that_is_not_binary_fails(tmp_path):
 def test_figures_keep_plain_names_only():
     log = "v(vref) = 1.2\nstep_mv = 3.5e-01\nNo. of Data Rows : 61\npm_deg = -4\n"
     assert figures(log) == [("step_mv", 0.35), ("pm_deg", -4.0)]
+
+
+# TC BENCH: Q6 HELD OFF BY A KNOB
+
+def _core(units, emitter="Q6E"):
+    lines = [".subckt core Q6C X Q6E VSS", "X1 C1 VB E1 VSS npn13g2 nx=1"]
+    lines += [f"X{10 + k} Q6C X {emitter if k else 'Q6E'} VSS npn13g2 nx=1" for k in range(units)]
+    return "\n".join(lines + [".ends core", ""])
+
+
+def test_knob_moves_every_q6_base_and_adds_one_source(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "cells.spice").write_text(_core(48))
+    text = Path(with_knob(tmp_path / "cells.spice")).read_text()
+    assert text.count("Q6C Q6B Q6E VSS") == 48 and text.count("Q6C X Q6E") == 1  # the port list
+    assert text.count("BQ6 Q6B X V = V(knob) * (V(Q6E) - V(X))") == 1
+    assert text.index("BQ6") < text.index(".ends core") and "X1 C1 VB E1" in text
+
+
+@pytest.mark.parametrize("text", [_core(47), _core(48, emitter="E2")])
+def test_knob_refuses_a_netlist_it_does_not_know(tmp_path, monkeypatch, text):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(MeasureError):
+        with_knob(tmp_path / "cells.spice")

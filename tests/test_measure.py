@@ -3,7 +3,7 @@ import math
 import pytest
 
 from hokan.measure import (MeasureError, beta_fit, bow_ppm, box_tc_ppm, crossing, glitch, last_exit,
-                           read_table, ready_time)
+                           read_table, ready_time, reversals)
 
 
 # BOX TC
@@ -130,3 +130,36 @@ def test_read_table(tmp_path):
         read_table(empty, 2)
     with pytest.raises(OSError):
         read_table(tmp_path / "missing.txt", 2)
+
+
+# CALIBRATION LATCH
+
+def _latch(points):
+    times = [t * 1e-9 for t, _, _ in points]
+    return times, [c for _, c, _ in points], [d for _, _, d in points]
+
+
+def test_a_decision_inside_the_window_is_no_reversal():
+    # clock rises at 10 ns, the decision follows at 20 ns and holds
+    times, clock, decision = _latch([(0, 0, 0), (10, 1.2, 0), (20, 1.2, 1.2), (400, 1.2, 1.2),
+                                     (600, 0, 1.2), (1000, 0, 1.2)])
+    assert reversals(times, clock, decision, 0.6, 100e-9) == []
+
+
+def test_a_late_change_in_either_direction_is_a_reversal():
+    # rising and falling reversals, one while the clock is high and one after it fell
+    times, clock, decision = _latch([(0, 0, 0), (10, 1.2, 0), (20, 1.2, 1.2), (300, 1.2, 0),
+                                     (600, 0, 0), (900, 0, 1.2)])
+    assert reversals(times, clock, decision, 0.6, 100e-9) == pytest.approx([300e-9, 900e-9])
+
+
+def test_changes_before_the_first_clock_are_not_counted():
+    times, clock, decision = _latch([(0, 0, 0), (5, 0, 1.2), (8, 0, 0), (10, 1.2, 0), (50, 1.2, 1.2)])
+    assert reversals(times, clock, decision, 0.6, 100e-9) == []
+
+
+def test_reversals_refuse_garbage():
+    with pytest.raises(MeasureError):
+        reversals([0, 1e-9], [0, 1.2], [0], 0.6, 100e-9)
+    with pytest.raises(MeasureError):
+        reversals([0, 1e-9], [0, 1.2], [0, 0], 0.6, 0)

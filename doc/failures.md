@@ -82,6 +82,14 @@ With the new OTA the solver stopped in the first Q1 unit in several runs, mostly
 
 With the output preset repaired, a power-up at tt (tc bench's calibration, extracted core) ended on code 40 instead of 32, and mismatch sample 13 of the power-up on code 7. The latch clock was CLK AND LATCH_EN. LATCH_EN falls a flip-flop delay after the rising CLK edge at which the SAR samples CMP, so the gate gave a pulse of a few ns there. That pulse reset and re-armed the StrongARM while the SAR read CMP, and in one trial it flipped the SR latch without a decision (RP and RQ both high), so the SAR kept a bit that OUT, sitting at the lower rail, had refused. The gate is now a kit NOR2B with LCLK = !CLK AND LATCH_EN: the latch evaluates on the falling edge in the middle of the compare cycle, 1.5 cycles after the preset is released, and has no pulse at the edge where the SAR samples.
 
-## Wrong codes after some power-ups (open)
+## Wrong codes after some power-ups
 
-In the closing CI run, mismatch seeds 24 and 28 ended the 10 us power-up on codes 15 and 7, while the cal bench, which calibrates from a settled supply, ended on 31 and 26 for the same seeds. VREF then sat 15 to 18 mV high, and sigma over the 30 samples came to 4.93 mV against 4 mV, or 2.68 mV without those two. Seed 12 ends the cal bench on code 31 with 0.623 mV of residual offset, a code from where the step puts it. The cause of either is not found yet. Both rows stand in the pending list.
+In the closing CI run of the rebuilt core, mismatch seeds 24 and 28 ended the 10 us power-up on codes 15 and 7, while the cal bench, which calibrates from a settled supply, ended on 31 and 26. VREF then sat 15 to 18 mV high, and sigma over the 30 samples came to 4.93 mV against 4 mV, or 2.68 mV without those two. Rerun alone with every latch node saved (seed 24, extracted core, scratch deck), the StrongARM had decided the second trial correctly (CMP high 14 ns after the latch clock, OUT at the upper rail, 1.1 V above VLREF), held it for 490 ns, and then, on the first time step after the clock source's breakpoint at 36.5 us, ngspice accepted a solution with RP at 2.1 V and RQ at 1.2 V, from which the latch regenerated to the other side. Nothing in the circuit had moved: the clock buffer's input was still at 0.2 V. The SR latch followed, and the SAR read the reversed bit 3 ns later. The same deck with reltol 7e-4, or with a 20 ns time step limit, kept the decision. Seed 28 lost two decisions the same way, each 3 ns after a rising clock edge.
+
+A decision cannot reverse while the sampling switches hold the latch's inputs, so the benches that calibrate (powerup, powerup_slow, cal, cal_known and the tc bench's calibration) now write the latch clock and CMP, and `hokan.bench --latch` repeats a run in which CMP changed later than 100 ns after a rise of the latch clock, at reltol 1e-4. On the repeat, seeds 24 and 28 end on the cal bench's codes (below).
+
+A latch that ends its evaluation after 40 to 90 ns, from an RC delay of its own clock, was tried first, so that the StrongARM would not sit regenerated across a clock edge. It made things worse: as the RC node crossed its inverter's threshold, the solver flipped the StrongARM or even the SR latch, and the cal bench at tt ended on code 7. A bench of the latch alone (OUT 0.3 V above and below VLREF in turn, 100 decisions) lost 8 of 24 decisions with that latch at reltol 1e-3, some at 2e-4 to 5e-4 and none of 100 at 1e-4, and none of 100 with the product's latch at reltol 1e-3. The product's latch was kept.
+
+## Residual offset of a whole step at the major carry
+
+Seed 12 ended the cal bench on code 31 with 0.623 mV of residual offset. Its first trial, at code 32, sat almost exactly on the balance (D1 7.1 mV above D2 and steady, OUT drifting 0.1 V/us), so the SAR rightly kept 31, the highest code whose trial still asked for more. The residual at the kept code is then anything from zero to a whole step, and at this sample's major carry (31 to 32, all 31 lower units against the 32-unit source) the step was about 0.6 mV rather than 0.35, since 32 balanced and 31 left 0.623 mV. The architecture's budget of one step plus 0.05 mV leaves no room for that. The trim DAC now has a rounding unit: one more unit into D2 during the trials sets the tried code half a step lower, so the SAR ends on the code nearest to zero and the residual is within half a step. Seed 12 then ends on code 32 with 0.017 mV (cal bench, extracted core, scratch run of the committed cells). The known-offset bench predicts the code as 32 + ceil(offset33 / step + 1/2) accordingly.

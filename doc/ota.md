@@ -53,7 +53,7 @@ The hand-back therefore no longer depends on VLREF matching the closed-loop gate
 
 ## Trim DAC
 
-The reference current is VREF over a 3.4 Mohm rhigh. A small amplifier holds the resistor's top at VREF, and the current is mirrored from MREF, 64 units of 0.5u/4u, to binary sources of 1 to 32 units. A set bit steers its source into D1, a clear bit into D2, and one fixed unit always goes to D2. Code 32 thus puts 32 units on each side, and a higher code moves OUT down, like a higher INN. The step at the input is 2 Iu/gm of one pair device. Since both Iu and the PTAT tail come from rhigh, the step is VREF times a ratio of like resistors. The start-up device MSTART conducts only while the resistor's top is a threshold below VREF, and its current also ends in the resistor.
+The reference current is VREF over a 3.4 Mohm rhigh. A small amplifier holds the resistor's top at VREF, and the current is mirrored from MREF, 64 units of 0.5u/4u, to binary sources of 1 to 32 units. A set bit steers its source into D1, a clear bit into D2, and one fixed unit always goes to D2. Code 32 thus puts 32 units on each side, and a higher code moves OUT down, like a higher INN. One more unit goes into D2 during the trials only (while SHORT is high) and is dumped to VSS otherwise. It sets the tried code half a step lower, so the SAR, which keeps the highest code whose trial still asks for more, ends on the code nearest to zero offset, and the residual is within half a step plus the DAC's non-linearity at that code (see the design failure note on the major carry). The step at the input is 2 Iu/gm of one pair device. Since both Iu and the PTAT tail come from rhigh, the step is VREF times a ratio of like resistors. The start-up device MSTART conducts only while the resistor's top is a threshold below VREF, and its current also ends in the resistor.
 
 The resistor was 4.1 Mohm in the first circuit, which gave a step of 0.288 mV at tt and 0.254 mV at ff_hot against the 0.28 to 0.40 mV window. At 3.4 Mohm the step is 1.2 times larger at every corner (see the results).
 
@@ -79,9 +79,9 @@ Each bench is a plain deck in `benches/`:
 | cal_known | blocks wired as hokan, known offset vk_mv in series with INP, codes 31 and 33 forced through kit multiplexers before the SAR takes over | done_us, step_mv, offset33_mv, code, predicted, code_error |
 | loop | blocks wired as hokan_analog with its wire loads, both loops broken | pm_deg, pm_main_deg, pm_dac_deg, ugf_hz, dc_sign |
 
-In cal and cal_known the residual and the code are read in windows that start at DONE's rise, so a run without DONE has no figures and fails. The offset that a trial sees at code n is V(C1) - V(C2) in the closed loop at that code, the known source included, and the SAR must end on the highest code at which it is still positive. The predicted code is therefore 32 + ceil(offset33_mv / step_mv). cal_known runs at +2 and -2 mV. The step deck sweeps the code in DC because an operating point solved afresh at code 33 does not converge at ss_cold, and cal_known forces the codes in the transient because the co-simulation runs only once in an ngspice process.
+In cal and cal_known the residual and the code are read in windows that start at DONE's rise, so a run without DONE has no figures and fails. The offset that a trial sees at code n is V(C1) - V(C2) in the closed loop at that code, the known source included, plus half a step from the rounding unit, and the SAR must end on the highest code at which that is still positive. The predicted code is therefore 32 + ceil(offset33_mv / step_mv + 1/2). cal_known runs at +2 and -2 mV. The step deck sweeps the code in DC because an operating point solved afresh at code 33 does not converge at ss_cold, and cal_known forces the codes in the transient because the co-simulation runs only once in an ngspice process.
 
-`make threshold` (`mk/threshold.mk`, `scripts/threshold.py`) runs cal_known at each corner with the known offset swept so that the offset at code 33 runs from -0.075 to +0.075 mV in 0.025 mV steps, plus one probe point at vk_mv = 0.3. The ideal decision threshold is 0 mV, and the target fails if the code change lies more than 0.05 mV from it. Results go to `build/threshold`.
+`make threshold` (`mk/threshold.mk`, `scripts/threshold.py`) runs cal_known at each corner with the known offset swept so that the offset at code 33 runs from -0.075 to +0.075 mV in 0.025 mV steps, plus one probe point at vk_mv = 0.3. With the rounding unit the ideal decision threshold is an offset at code 33 of minus half a step, and the target fails if the code change lies more than 0.05 mV from it. Results go to `build/threshold`.
 
 ## Results
 
@@ -114,7 +114,7 @@ The powerup bench on the committed cells gives the figures below. At ff_hot it s
 | gate_droop_mv | | 0.79 | 0.89 | 0.88 |
 | code | | 32 | 31 | 32 |
 
-The decision threshold was taken with `make threshold` (`python3 scripts/threshold.py tt`, then `ss_cold ff_hot`), cal_known at each corner, schematic. The threshold lies between the last offset at code 33 that gave code 32 and the first that gave 33, and the ideal is 0 mV.
+The decision threshold below was taken with `make threshold` (`python3 scripts/threshold.py tt`, then `ss_cold ff_hot`), cal_known at each corner, schematic, on the first core and before the rounding unit, when the ideal was 0 mV. The threshold lies between the last offset at code 33 that gave code 32 and the first that gave 33.
 
 | Corner | Code 32 up to (mV) | Code 33 from (mV) | Threshold (mV) |
 |---|---|---|---|
