@@ -28,13 +28,13 @@ CALIBRATE = """* tc bench: calibration at the corner
 .include "{stdcells}"
 .include "{sar}"
 {supplies}
+{analog_line}
 VCLK CLKSRC 0 PULSE(0 {{vddd}} 0.5u 5n 5n 495n 1u)
 RCLK CLKSRC CLKIN 1k
 XCLKBUF CLK CLKIN VDDD 0 sg13g2_buf_1
 VRST RSTSRC 0 PWL(0 0 1u 0 1.005u {{vddd}})
 RRST RSTSRC RSTIN 1k
 XRSTBUF RST_N RSTIN VDDD 0 sg13g2_buf_1
-XANALOG VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET CMP POKL hokan_analog
 XSAR VDDD 0 CLK RST_N POKL CMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET LATCH_EN DONE sar_logic
 XGATE LCLK CLK LATCH_EN VDDD 0 sg13g2_nor2b_1
 CLOAD VREF 0 10p
@@ -73,8 +73,8 @@ VVDD VDDSRC 0 {{vdd}}
 RVDD VDDSRC VDD 10
 VVDDD VDDDSRC 0 {{vddd}}
 RVDDD VDDDSRC VDDD 10
+{analog_line}
 {ties}
-XANALOG VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET CMP POKL hokan_analog
 CLOAD VREF 0 10p
 {nodesets}
 .control
@@ -82,6 +82,14 @@ CLOAD VREF 0 10p
 .endc
 .end
 """
+
+# The kit draws each device's mismatch in the order in which the netlist instantiates
+# it, so the macro comes first in every deck of one run: the sweeps then simulate the
+# sample that was calibrated. With the tie cells ahead of it, a mismatch sample's sweep
+# gave VREF at 27 C up to 17 mV away from the calibrated power-up's.
+ANALOG_LINE = ("XANALOG VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET "
+               "CMP POKL hokan_analog")
+SAME_SAMPLE_MV = 1.0  # calibrated VREF against the sweep's at 27 C
 
 TEMPERATURES = """save v(vref)
 dc temp 27 125 1
@@ -148,7 +156,7 @@ def main(argv):
     header, netlist, vddd = environment()
     sar = sar_model()
     common = dict(header=header, netlist=netlist, analog=ROOT / "cells/hokan_analog.spice",
-                  stdcells=os.path.expandvars(STDCELLS), supplies=SUPPLIES)
+                  stdcells=os.path.expandvars(STDCELLS), supplies=SUPPLIES, analog_line=ANALOG_LINE)
 
     # CALIBRATION
     log, repeats = run(CALIBRATE.format(sar=sar, **common), "calibrate", vddd)
@@ -170,6 +178,9 @@ def main(argv):
     # its operating branch. A fresh transient for every temperature stalled the solver.
     common.update(netlist=with_knob(netlist), knob=0, ties=ties)
     temps, vrefs = sweep(common, "sweep")
+    if abs(vrefs[27 + 40] - nodes["vref"]) * 1e3 > SAME_SAMPLE_MV:
+        raise MeasureError(f"VREF at 27 C is {vrefs[27 + 40]:.6f} V in the sweep and {nodes['vref']:.6f} V "
+                           "after calibration, so the sweep does not simulate the calibrated circuit")
     # The comparison with Q6 held off feeds printed rows only, so its failure is reported
     # and leaves those rows without a value rather than voiding the tc row.
     try:

@@ -38,7 +38,7 @@ Two cases are not fixed by the architecture, and we chose as follows:
 | hold | out | OTA output released from the follower gate |
 | short | out | INN on C2 and Miller capacitor out |
 | preset | out | OTA output preset to VLREF |
-| latch_en | out | latch clock enable (latch clock is CLK AND latch_en) |
+| latch_en | out | latch clock enable (latch clock is !CLK AND latch_en, a kit NOR2B in `cells/hokan.spice`) |
 | done | out | calibration finished |
 
 Every output comes straight from a flip-flop. The wrapper `sar_cosim` in `rtl/sar_cosim.sv` has one input vector `in[3:0] = {cmp, pok, rst_n, clk}` and one output vector `out[10:0] = {done, latch_en, preset, short, hold, code}`, so that no simulator can reorder the ports.
@@ -94,7 +94,7 @@ We checked the RTL alone in Icarus with an edge-by-edge reference of all outputs
 ## Hazards and failures met
 
 - Every deck must hold RST_N low at time zero. The RTL has no initial blocks, so without a reset the state stays X and the dac_bridge drives its 0.6 V unknown level. We saw exactly this when RST_N started high.
-- The latch clock CLK AND latch_en carries a short pulse at every e0 edge after a compare, because latch_en falls one clock-to-output delay after CLK rises (3.4 ns in the co-simulation). The decision has already been sampled at that edge, so the code is not affected, but the comparator fires once more while preset is applied. A latch that must not see it can gate its clock with latch_en held in a latch that is transparent while CLK is low.
+- A latch clock of CLK AND latch_en carried a short pulse at every e0 edge after a compare, because latch_en falls one clock-to-output delay after CLK rises (3.4 ns in the co-simulation), and that pulse once flipped the SR latch while the SAR sampled it (doc/failures.md). The gate is now !CLK AND latch_en: the latch evaluates on the falling edge in the middle of the compare cycle, and latch_en changes only while CLK is high, when the gate's output is low anyway.
 - XSPICE lowers trtol to 1 when A devices are present, which made the cell bench about three times slower. `set xtrtol=7` before `run` restores the normal value and left every result unchanged.
 - Icarus 13 evaluates `$isunknown` of a concatenation as true inside a condition even when every bit is known. Our testbench counts unknown outputs with `^{...} === 1'bx` instead.
 - Verilator's lint warns that the port name `short` is a C++ keyword (SYMRSVDWORD). The wrapper keeps it off the co-simulation interface.
