@@ -30,21 +30,21 @@ CLOAD VREF 0 10p
 .control
 save v(vref) v(done) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(xdut.lclk) v(xdut.cmp)
-* The run ends 9 us after DONE. In a scratch run at tt that ended with 9 mV of residual,
+* The run ends 7 us after DONE. In a scratch run at tt that ended with 9 mV of residual,
 * V(C2) - V(C1) was within 1 uV of its value at 20 us 5 us after DONE, so the window
-* starts at 6 us.
+* starts there.
 stop when v(done) > 0.54
 tran 100n 60u
 let done_time = time[length(time) - 1]
 delete all
-let end_time = done_time + 9u
+let end_time = done_time + 7u
 stop when time > $&end_time
 resume
 wrdata latch.txt v(xdut.lclk) v(xdut.cmp)
 meas tran done_at when v(done)=0.54 rise=1
 let done_us = 1e6 * done_at
-let window_start = done_at + 6u
-let window_end = done_at + 9u
+let window_start = done_at + 5u
+let window_end = done_at + 7u
 meas tran residual avg v(xdut.xanalog.c2) from=$&window_start to=$&window_end
 meas tran reference avg v(xdut.xanalog.c1) from=$&window_start to=$&window_end
 let offset_mv = 1000 * abs(residual - reference)
