@@ -89,7 +89,7 @@ CLOAD VREF 0 10p
 # gave VREF at 27 C up to 17 mV away from the calibrated power-up's.
 ANALOG_LINE = ("XANALOG VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET "
                "CMP POKL hokan_analog")
-SAME_SAMPLE_MV = 1.0  # calibrated VREF against the sweep's at 27 C
+SAME_SAMPLE_MV = 1.0  # calibrated VREF against the sweep's, at the corner's temperature
 
 TEMPERATURES = """save v(vref)
 dc temp 27 125 1
@@ -142,9 +142,9 @@ def sweep(common, name):
 
 
 def sweep_without_q6(common):
-    """The same sweep with Q6's bases held at its emitter. Its operating point at 27 C is
-    carried over from the calibrated state by a DC sweep of knob from 0 to 1, because one
-    solved afresh with the bases tied off failed at tt."""
+    """The same sweep with Q6's bases held at its emitter. Its operating point is carried
+    over from the calibrated state by a DC sweep of knob from 0 to 1 at the corner's
+    temperature, because one solved afresh with the bases tied off failed at tt."""
     run(SWEEP.format(what="Q6 turned off at 27 C", control=HOLD_OFF, **common), "hold_off")
     nodes = final_voltages("knob.raw")
     held = dict(common, knob=1, nodesets=nodesets(
@@ -178,8 +178,9 @@ def main(argv):
     # its operating branch. A fresh transient for every temperature stalled the solver.
     common.update(netlist=with_knob(netlist), knob=0, ties=ties)
     temps, vrefs = sweep(common, "sweep")
-    if abs(vrefs[27 + 40] - nodes["vref"]) * 1e3 > SAME_SAMPLE_MV:
-        raise MeasureError(f"VREF at 27 C is {vrefs[27 + 40]:.6f} V in the sweep and {nodes['vref']:.6f} V "
+    at = round(float(os.environ["SIGNOFF_TEMP"]))
+    if abs(vrefs[at + 40] - nodes["vref"]) * 1e3 > SAME_SAMPLE_MV:
+        raise MeasureError(f"VREF at {at} C is {vrefs[at + 40]:.6f} V in the sweep and {nodes['vref']:.6f} V "
                            "after calibration, so the sweep does not simulate the calibrated circuit")
     # The comparison with Q6 held off feeds printed rows only, so its failure is reported
     # and leaves those rows without a value rather than voiding the tc row.
