@@ -11,7 +11,7 @@ import sys
 CONFIG = "signoff/hokan.toml"
 BENCH = "cal_known"
 OUT = "build/threshold"
-PROBE_MV = 0.3
+PROBES_MV = [0.3, 0.35, 0.25]  # the first whose run gives figures places the sweep
 TARGETS_MV = [-0.075, -0.05, -0.025, 0.025, 0.05, 0.075]  # offset at code 33 from the ideal threshold
 LIMIT_MV = 0.05
 
@@ -30,12 +30,17 @@ def simulate(corner, known_mv):
 
 
 def sweep(corner):
-    probe = simulate(corner, PROBE_MV)
-    if "error" in probe:
-        return [probe], None, None
-    shift = probe["offset33_mv"] - PROBE_MV
+    tried = []
+    for known_mv in PROBES_MV:
+        probe = simulate(corner, known_mv)
+        if "error" not in probe:
+            break
+        tried.append(probe)
+    else:
+        return tried, None, None
+    shift = probe["offset33_mv"] - probe["known_mv"]
     ideal = -probe["step_mv"] / 2
-    rows = [probe] + [simulate(corner, round(ideal + target - shift, 4)) for target in TARGETS_MV]
+    rows = tried + [probe] + [simulate(corner, round(ideal + target - shift, 4)) for target in TARGETS_MV]
     rows = sorted(rows, key=lambda row: row["known_mv"])
     return rows, threshold(rows), ideal
 

@@ -93,3 +93,7 @@ A latch that ends its evaluation after 40 to 90 ns, from an RC delay of its own 
 ## Residual offset of a whole step at the major carry
 
 Seed 12 ended the cal bench on code 31 with 0.623 mV of residual offset. Its first trial, at code 32, sat almost exactly on the balance (D1 7.1 mV above D2 and steady, OUT drifting 0.1 V/us), so the SAR rightly kept 31, the highest code whose trial still asked for more. The residual at the kept code is then anything from zero to a whole step, and at this sample's major carry (31 to 32, all 31 lower units against the 32-unit source) the step was about 0.6 mV rather than 0.35, since 32 balanced and 31 left 0.623 mV. The architecture's budget of one step plus 0.05 mV leaves no room for that. The trim DAC now has a rounding unit: one more unit into D2 during the trials sets the tried code half a step lower, so the SAR ends on the code nearest to zero and the residual is within half a step. Seed 12 then ends on code 32 with 0.017 mV (cal bench, extracted core, scratch run of the committed cells). The known-offset bench predicts the code as 32 + ceil(offset33 / step + 1/2) accordingly.
+
+## tc bench swept a different mismatch sample than it calibrated
+
+The tc bench calibrates in one ngspice run and sweeps the held code in another. The calibration deck had the clock and reset buffers ahead of the macro, the sweep deck ten tie cells, and the kit draws each device's mismatch in the order in which the netlist instantiates it. So the sweep of a mismatch sample simulated other draws than the calibration: in the first `make tc-mismatch` of this tree, sample 1 had VREF 1.2336 V at the end of its calibration and 1.2166 V at 27 C in its sweep, samples 2 and 3 differed by 3.1 and 2.2 mV. The corners, which have no mismatch, agreed to a microvolt. The macro now comes first in every deck of the tc bench, and the bench fails when the sweep's VREF at the corner's temperature differs from the calibrated one by more than 1 mV; with the macro first, seed 1's calibration and sweep agreed to 0.5 uV (scratch run of that folder). The earlier partial record of 10 samples (6.6 to 17.0 ppm/C) came from the unmatched decks and was not kept.

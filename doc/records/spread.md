@@ -1,6 +1,6 @@
 # Spread of VREF by device group
 
-Written by `make spread` (hokan/records.py) on 2026-12-25, from the schematic unless a line says otherwise. Do not edit by hand.
+Written by `make spread` (hokan/records.py) on 2026-12-25 from commit 89bfcfa, from the schematic unless a line says otherwise. Do not edit by hand.
 
 VREF at trim code 32 (no calibration), DC operating point at tt, 30 fixed seeds, mismatch of one device group at a time.
 
@@ -11,7 +11,7 @@ VREF at trim code 32 (no calibration), DC operating point at tt, 30 fixed seeds,
 | emitter string | 0.87 | 1229.4 | 1233.3 | 0 |
 | divider | 0.45 | 1230.9 | 1232.8 | 0 |
 | input pair | 1.68 | 1229.0 | 1236.1 | 0 |
-| rest of the macro | 5.76 | 1219.8 | 1240.5 | 0 |
-| every device | 7.06 | 1216.2 | 1244.7 | 0 |
+| rest of the macro | 5.72 | 1219.9 | 1240.3 | 0 |
+| every device | 7.12 | 1215.7 | 1245.1 | 0 |
 
-The root sum of squares of the groups is 6.88 mV. The input pair and the rest of the macro are trimmed away by the calibration, so the calibrated spread is judged by the vref_spread row of the whole power-up.
+The root sum of squares of the core's groups (hbt, collector loads, emitter string, divider) is 3.36 mV. The offset of the input pair and of the rest of the macro is trimmed away by the calibration, so the calibrated spread is judged by the vref_spread row of the whole power-up.
