@@ -86,10 +86,11 @@ CLOAD VREF 0 10p
 # The kit draws each device's mismatch in the order in which the netlist instantiates
 # it, so the macro comes first in every deck of one run: the sweeps then simulate the
 # sample that was calibrated. With the tie cells ahead of it, a mismatch sample's sweep
-# gave VREF at 27 C up to 17 mV away from the calibrated power-up's.
+# gave VREF at 27 C up to 17 mV away from the calibrated power-up's. A sweep whose
+# operating point lands elsewhere (seen without Q6 in 2 of 9 samples) is repeated.
 ANALOG_LINE = ("XANALOG VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET "
                "CMP POKL hokan_analog")
-SAME_SAMPLE_MV = 1.0  # calibrated VREF against the sweep's, at the corner's temperature
+SAME_STATE_MV = 1.0  # a sweep's VREF against that of the state it starts from
 
 TEMPERATURES = """save v(vref)
 dc temp 27 125 1
@@ -98,7 +99,7 @@ dc temp 27 -40 -1
 wrdata down.txt v(vref)"""
 
 HOLD_OFF = """save all
-dc vknob 0 1 0.25
+dc vknob 0 1 0.25 temp 27 27 1
 write knob.raw"""
 
 
@@ -123,10 +124,12 @@ def with_knob(netlist):
     return str(path)
 
 
-def sweep(common, name):
-    """VREF at every 1 C from -40 to 125 C, stepping out from 27 C in DC. A sweep whose DC
-    continuation falls to the zero-current state is repeated with the next tolerance of
-    hokan.spice.RERUNS."""
+def sweep(common, name, expected):
+    """VREF at every 1 C from -40 to 125 C, stepping out from 27 C in DC. expected is the
+    temperature and VREF of the state that the sweep starts from. A sweep whose DC
+    continuation falls to the zero-current state, or whose operating point misses that
+    state, is repeated with the next tolerance of hokan.spice.RERUNS."""
+    at, level = expected
     for extra in RERUNS:
         run(with_options(SWEEP.format(what="temperature swept", control=TEMPERATURES, **common), extra), name)
         up_t, (up_v,) = read_table("up.txt", 1)
@@ -135,21 +138,21 @@ def sweep(common, name):
         vrefs = down_v[::-1] + up_v[1:]
         if temps != list(range(-40, 126)):
             raise MeasureError(f"{name}: the sweep did not cover -40 to 125 C in 1 C steps")
-        if min(vrefs) >= 1.0:
+        if min(vrefs) >= 1.0 and abs(vrefs[at + 40] - level) * 1e3 <= SAME_STATE_MV:
             Path(f"{name}.txt").write_text("".join(f"{t} {v:.7f}\n" for t, v in zip(temps, vrefs)))
             return temps, vrefs
-    raise MeasureError(f"{name}: every sweep left the operating branch (VREF under 1 V)")
+    raise MeasureError(f"{name}: every sweep left the operating branch or missed VREF {level:.6f} V at {at} C")
 
 
 def sweep_without_q6(common):
-    """The same sweep with Q6's bases held at its emitter. Its operating point is carried
-    over from the calibrated state by a DC sweep of knob from 0 to 1 at the corner's
-    temperature, because one solved afresh with the bases tied off failed at tt."""
+    """The same sweep with Q6's bases held at its emitter. Its operating point at 27 C is
+    carried over from the calibrated state by a DC sweep of knob from 0 to 1, because one
+    solved afresh with the bases tied off failed at tt."""
     run(SWEEP.format(what="Q6 turned off at 27 C", control=HOLD_OFF, **common), "hold_off")
     nodes = final_voltages("knob.raw")
     held = dict(common, knob=1, nodesets=nodesets(
         {name: level for name, level in nodes.items() if name.startswith("xanalog.") or name == "vref"}))
-    return sweep(held, "sweep_no_q6")
+    return sweep(held, "sweep_no_q6", (27, nodes["vref"]))
 
 
 def main(argv):
@@ -176,12 +179,11 @@ def main(argv):
     # SWEEPS AT THE HELD CODE
     # DC steps out from 27 C, each point starting from the last, so the loop stays on
     # its operating branch. A fresh transient for every temperature stalled the solver.
-    common.update(netlist=with_knob(netlist), knob=0, ties=ties)
-    temps, vrefs = sweep(common, "sweep")
+    # Each sweep must meet the VREF of the state it starts from at the corner's temperature,
+    # which also shows that it simulates the calibrated sample.
     at = round(float(os.environ["SIGNOFF_TEMP"]))
-    if abs(vrefs[at + 40] - nodes["vref"]) * 1e3 > SAME_SAMPLE_MV:
-        raise MeasureError(f"VREF at {at} C is {vrefs[at + 40]:.6f} V in the sweep and {nodes['vref']:.6f} V "
-                           "after calibration, so the sweep does not simulate the calibrated circuit")
+    common.update(netlist=with_knob(netlist), knob=0, ties=ties)
+    temps, vrefs = sweep(common, "sweep", (at, nodes["vref"]))
     # The comparison with Q6 held off feeds printed rows only, so its failure is reported
     # and leaves those rows without a value rather than voiding the tc row.
     try:
