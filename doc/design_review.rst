@@ -196,9 +196,10 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - Both halves of the second stage are switched off while PRESET is high and OUT is
        tied to VLREF; the Miller capacitor rejoins with HOLD and the hold switch closes
        about 40 ns after the second stage is back.
-     - make threshold (doc/ota.md): threshold -0.020, 0.000 and -0.037 mV at tt, ss_cold and
-       ff_hot, run on the schematic of the first core before the core was rebuilt;
-       glitch_mv from the powerup bench at every corner (README).
+     - make threshold (doc/ota.md), rebuilt core with the trim DAC's rounding unit: the
+       threshold lies within 0.05 mV of minus half a step at every corner (middles +0.000,
+       +0.013 and -0.037 mV at tt, ss_cold and ff_hot); glitch_mv from the powerup bench
+       at every corner (README).
    * - L7
      - The loop bench broke only the main loop and left out the wire loads.
      - medium

@@ -92,11 +92,18 @@ ANALOG_LINE = ("XANALOG VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
                "CMP POKL hokan_analog")
 SAME_STATE_MV = 1.0  # a sweep's VREF against that of the state it starts from
 
+# The sweeps run only from an operating point at 27 C that meets the expected VREF, so
+# that a run which lands elsewhere ends at once rather than sweeping a wrong state.
 TEMPERATURES = """save v(vref)
+dc temp 27 27 1
+let start = mean(v(vref))
+echo start_v = $&start
+if abs(start - {level}) < {tolerance}
 dc temp 27 125 1
-wrdata up.txt v(vref)
+wrdata {name}_up.txt v(vref)
 dc temp 27 -40 -1
-wrdata down.txt v(vref)"""
+wrdata {name}_down.txt v(vref)
+end"""
 
 HOLD_OFF = """save all
 dc vknob 0 1 0.25 temp 27 27 1
@@ -124,16 +131,23 @@ def with_knob(netlist):
     return str(path)
 
 
-def sweep(common, name, expected):
+def sweep(common, name, expected, attempts=RERUNS):
     """VREF at every 1 C from -40 to 125 C, stepping out from 27 C in DC. expected is the
     temperature and VREF of the state that the sweep starts from. A sweep whose DC
     continuation falls to the zero-current state, or whose operating point misses that
-    state, is repeated with the next tolerance of hokan.spice.RERUNS."""
+    state, is repeated with the next of attempts (tolerances of hokan.spice.RERUNS)."""
     at, level = expected
-    for extra in RERUNS:
-        run(with_options(SWEEP.format(what="temperature swept", control=TEMPERATURES, **common), extra), name)
-        up_t, (up_v,) = read_table("up.txt", 1)
-        down_t, (down_v,) = read_table("down.txt", 1)
+    gate = level if at == 27 else 0.0
+    tolerance = SAME_STATE_MV * 1e-3 if at == 27 else 10.0
+    control = TEMPERATURES.format(level=f"{gate:.7f}", tolerance=f"{tolerance:g}", name=name)
+    for extra in attempts:
+        for half in ("up", "down"):
+            Path(f"{name}_{half}.txt").unlink(missing_ok=True)
+        run(with_options(SWEEP.format(what="temperature swept", control=control, **common), extra), name)
+        if not Path(f"{name}_up.txt").exists():
+            continue
+        up_t, (up_v,) = read_table(f"{name}_up.txt", 1)
+        down_t, (down_v,) = read_table(f"{name}_down.txt", 1)
         temps = [round(t) for t in down_t[::-1] + up_t[1:]]
         vrefs = down_v[::-1] + up_v[1:]
         if temps != list(range(-40, 126)):
@@ -147,12 +161,13 @@ def sweep(common, name, expected):
 def sweep_without_q6(common):
     """The same sweep with Q6's bases held at its emitter. Its operating point at 27 C is
     carried over from the calibrated state by a DC sweep of knob from 0 to 1, because one
-    solved afresh with the bases tied off failed at tt."""
+    solved afresh with the bases tied off failed at tt. Even from that state a fresh
+    operating point at ss_cold landed 0.1 V off, so this sweep is tried once."""
     run(SWEEP.format(what="Q6 turned off at 27 C", control=HOLD_OFF, **common), "hold_off")
     nodes = final_voltages("knob.raw")
     held = dict(common, knob=1, nodesets=nodesets(
         {name: level for name, level in nodes.items() if name.startswith("xanalog.") or name == "vref"}))
-    return sweep(held, "sweep_no_q6", (27, nodes["vref"]))
+    return sweep(held, "sweep_no_q6", (27, nodes["vref"]), attempts=[""])
 
 
 def main(argv):

@@ -114,12 +114,12 @@ The powerup bench on the committed cells gives the figures below. At ff_hot it s
 | gate_droop_mv | | 0.79 | 0.89 | 0.88 |
 | code | | 32 | 31 | 32 |
 
-The decision threshold below was taken with `make threshold` (`python3 scripts/threshold.py tt`, then `ss_cold ff_hot`), cal_known at each corner, schematic, on the first core and before the rounding unit, when the ideal was 0 mV. The threshold lies between the last offset at code 33 that gave code 32 and the first that gave 33.
+The decision threshold below was taken with `make threshold` (tt and ff_hot) and `python3 scripts/threshold.py ss_cold` on the rebuilt core with the rounding unit, cal_known at each corner, extracted core and schematic blocks. The threshold lies between the last offset at code 33 that gave code 32 and the first that gave 33, and the ideal is minus half a step.
 
-| Corner | Code 32 up to (mV) | Code 33 from (mV) | Threshold (mV) |
-|---|---|---|---|
-| tt | -0.0250 | -0.0151 | -0.020 |
-| ss_cold | -0.0250 | +0.0250 | 0.000 |
-| ff_hot | -0.0499 | -0.0249 | -0.037 |
+| Corner | Code 32 up to (mV) | Code 33 from (mV) | Ideal, minus half a step (mV) | Threshold from the ideal (mV) |
+|---|---|---|---|---|
+| tt | -0.2009 | -0.1509 | -0.1761 | -0.025 to +0.025, middle +0.000 |
+| ss_cold | -0.2056 | -0.1307 | -0.1807 | -0.025 to +0.050, middle +0.013 |
+| ff_hot | -0.2038 | -0.1789 | -0.1540 | -0.050 to -0.025, middle -0.037 |
 
-The threshold is within 0.05 mV of the ideal at every corner, with ff_hot at the edge of its interval. The tt sweep ran partly before the Miller switch was split into halves, which changes nothing during the trials.
+At ss_cold three of the eight runs stopped at their initial operating point in every one of their five tolerances (known offsets of +0.2115, +0.2615 and +0.3 mV), so its interval is three points wide. The threshold lies within 0.05 mV of the ideal at every corner, with the upper edge of the ss_cold interval and the lower edge of the ff_hot interval at 0.05 mV. The table taken on the first core before the rounding unit, with the ideal at 0 mV, gave -0.020, 0.000 and -0.037 mV.
