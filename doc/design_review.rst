@@ -211,8 +211,9 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - With each sample trimmed, the box TC reached 59 ppm/C in two of six seeds.
      - medium
      - As L2.
-     - make tc-mismatch writes doc/records/tc_mismatch.md (extracted core); no complete
-       run of it is recorded yet.
+     - make tc-mismatch (doc/records/tc_mismatch.md, extracted core): 30 of 30 samples
+       from 6.09 to 21.94 ppm/C, none above 40 ppm/C. An earlier partial run swept other
+       draws than it calibrated (doc/failures.md) and was not kept.
    * - P1
      - Q6's collector current (33 to 40 uA at 125 C) had nowhere to go.
      - high
@@ -237,6 +238,7 @@ finding that only a later corner, mismatch or layout run can cover says so.
    * - P4
      - Five corners in the main configuration did not fit CI's time.
      - medium
-     - Each block's shortest bench at the crossings is a make target (make crossings, not
-       yet recorded), and only tc and function stay in CI in signoff/crossings.toml.
+     - Each block's shortest bench at the crossings is a make target (make crossings,
+       doc/records/crossings.md), and only tc and function stay in CI in
+       signoff/crossings.toml.
      - CI's wall and CPU time, printed by .ci/run (README).

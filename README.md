@@ -65,7 +65,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 (with pyt
 - `make` runs the main job: the SAR is built for Icarus, the core is drawn and extracted, the macro powers up and calibrates at typical (`signoff sim signoff/hokan.toml powerup --corner tt --samples 0`), and `doc/powerup_tt.png` is plotted.
 - `make test` runs the tests of the measurement code and of the rule script, the rule script on the drawn core (`make rules`), and then `signoff run` whole on each configuration in `signoff/`: `core.toml` (the drawn core, kind analog), `crossings.toml` (the two crossings of passives against transistors) and `hokan.toml` (the macro).
 - `make layout` draws the core into `build/layout/core.gds`, and `make extracted` writes the extracted netlist that the macro's benches simulate.
-- `make spread`, `make tc-mismatch`, `make crossings` and `make threshold` run the sweeps that are too long for CI and write their tables to `doc/records/` and `doc/ota.md`. Only the spread is recorded so far.
+- `make spread`, `make tc-mismatch` and `make crossings` run the sweeps that are too long for CI and write their tables to `doc/records/`, each naming the commit it ran; `make threshold` runs the known-offset bench around the code 32/33 boundary at each corner, and its results are in `doc/ota.md`.
 
 The macro's benches are plain ngspice decks in `benches/`. Signoff runs them through `hokan.bench`, which puts the corner's header and netlist ahead of the deck, repeats a run that ngspice stops with 'timestep too small' with a tighter Newton tolerance, and starts an operating point from a short power-up where the circuit's DC solution does not converge from scratch.
 

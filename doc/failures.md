@@ -97,3 +97,7 @@ Seed 12 ended the cal bench on code 31 with 0.623 mV of residual offset. Its fir
 ## tc bench swept a different mismatch sample than it calibrated
 
 The tc bench calibrates in one ngspice run and sweeps the held code in another. The calibration deck had the clock and reset buffers ahead of the macro, the sweep deck ten tie cells, and the kit draws each device's mismatch in the order in which the netlist instantiates it. So the sweep of a mismatch sample simulated other draws than the calibration: in the first `make tc-mismatch` of this tree, sample 1 had VREF 1.2336 V at the end of its calibration and 1.2166 V at 27 C in its sweep, samples 2 and 3 differed by 3.1 and 2.2 mV. The corners, which have no mismatch, agreed to a microvolt. The macro now comes first in every deck of the tc bench, and the bench fails when the sweep's VREF at the corner's temperature differs from the calibrated one by more than 1 mV; with the macro first, seed 1's calibration and sweep agreed to 0.5 uV (scratch run of that folder). The earlier partial record of 10 samples (6.6 to 17.0 ppm/C) came from the unmatched decks and was not kept.
+
+## Operating point with Q6 turned off
+
+The comparison without Q6 needs the macro's operating point with Q6's bases on its emitter. Solved afresh from the calibrated state's node voltages, it failed at tt in the closing run of the rebuilt core (gmin and source stepping, then 11 minutes of transient operating point, then a repeat), and in two of nine mismatch samples it landed on VREF 1.4 to 2.1 V. The tc bench now turns Q6 off by a source between X and the bases (knob times V(Q6E) - V(X)), swept from 0 to 1 at 27 C from the calibrated state, which converges in seconds, and starts the sweep without Q6 from that state's node voltages. At ss_cold even that fresh operating point lands on 1.345 V instead of 1.2387 V (`signoff sim signoff/hokan.toml tc --corner ss_cold`), so each sweep first checks its operating point at 27 C against the state it starts from and stops at once when it misses; the sweep without Q6 is tried once, and the printed rows without Q6 then have no value at that corner. Two sweeps in one ngspice analysis (knob inside temperature) solved a fresh operating point at every temperature, about 40 s each.
