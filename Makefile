@@ -7,8 +7,9 @@ include mk/sar.mk
 include mk/layout.mk
 include mk/rules.mk
 include mk/threshold.mk
+include mk/flow.mk
 
-.PHONY: all deps powerup plots test pytest signoff clean spread tc-mismatch crossings
+.PHONY: all deps powerup plots test pytest signoff clean spread tc-mismatch crossings sampling
 
 all: powerup
 
@@ -33,7 +34,7 @@ pytest: deps
 # Too long for CI; each writes its table to doc/records/.
 JOBS ?= 4
 
-spread tc-mismatch crossings: deps sar extracted
+spread tc-mismatch crossings sampling: deps sar extracted
 	$(PYTHON) -m hokan.records $@ --jobs $(JOBS)
 
 signoff: sar extracted

@@ -55,8 +55,7 @@ XFOL VDD GATE VREF VLREF Q6C VCORE IB_FOL 0 follower
 XSTART VDD VCORE VREF D1 IB_OTA IB_FOL IB_ISO POK 0 startup
 XISO VDD VREF VCORE IB_ISO 0 iso
 XLATCH VDD VDDD LCLK OUT VLREF POK CMP POKL 0 latch
-XSAR VDDD 0 CLK RST_N POKL CMP SAR0 SAR1 SAR2 SAR3 SAR4 SAR5 HOLD SHORT PRESET LATCH_EN DONE sar_logic
-XGATE LCLK CLK LATCH_EN VDDD 0 sg13g2_nor2b_1
+XSAR VDDD 0 CLK RST_N POKL CMP SAR0 SAR1 SAR2 SAR3 SAR4 SAR5 HOLD SHORT PRESET LATCH_EN LCLK DONE sar_logic
 CLOAD VREF 0 10p
 
 * WIRE LOADS AS IN HOKAN_ANALOG

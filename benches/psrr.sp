@@ -17,5 +17,7 @@ ac dec 10 10 1meg
 meas ac gain_1k find vdb(vref) at=1k
 let psrr_1k_db = -gain_1k
 print psrr_1k_db
+let psrr_db = -vdb(vref)
+wrdata psrr.txt psrr_db
 .endc
 .end

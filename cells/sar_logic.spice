@@ -1,5 +1,5 @@
 .subckt sar_logic VDDD VSS CLK RST_N POK CMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
-+ HOLD SHORT PRESET LATCH_EN DONE
++ HOLD SHORT PRESET LATCH_EN LCLK DONE
 
 * INPUT RECEIVERS
 Xsar_logic_rx_clk sar_logic_clk_a CLK VDDD VSS sg13g2_buf_1
@@ -17,22 +17,22 @@ Asar_logic_adc [sar_logic_cmp_a sar_logic_pok_a sar_logic_rst_a sar_logic_clk_a]
 
 * STATE MACHINE
 * d_cosim vectors are MSB first: in[3:0] = {cmp, pok, rst_n, clk} and
-* out[10:0] = {done, latch_en, preset, short, hold, code[5:0]}.
+* out[11:0] = {done, lclk, latch_en, preset, short, hold, code[5:0]}.
 Asar_logic_core [sar_logic_cmp_d sar_logic_pok_d sar_logic_rst_d sar_logic_clk_d]
-+ [sar_logic_done_d sar_logic_latch_d sar_logic_preset_d sar_logic_short_d sar_logic_hold_d
-+ sar_logic_code5_d sar_logic_code4_d sar_logic_code3_d sar_logic_code2_d sar_logic_code1_d
-+ sar_logic_code0_d] sar_logic_cosim
++ [sar_logic_done_d sar_logic_lclk_d sar_logic_latch_d sar_logic_preset_d sar_logic_short_d
++ sar_logic_hold_d sar_logic_code5_d sar_logic_code4_d sar_logic_code3_d sar_logic_code2_d
++ sar_logic_code1_d sar_logic_code0_d] sar_logic_cosim
 .model sar_logic_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/sar/sar.vvp"] delay=1n)
 
 * BRIDGE OUT
 * Fixed 1.2 V high level, within 0.12 V of VDDD at every corner. It only drives
 * the gates of the output buffers below.
-Asar_logic_dac [sar_logic_done_d sar_logic_latch_d sar_logic_preset_d sar_logic_short_d
-+ sar_logic_hold_d sar_logic_code5_d sar_logic_code4_d sar_logic_code3_d sar_logic_code2_d
-+ sar_logic_code1_d sar_logic_code0_d]
-+ [sar_logic_done_a sar_logic_latch_a sar_logic_preset_a sar_logic_short_a sar_logic_hold_a
-+ sar_logic_code5_a sar_logic_code4_a sar_logic_code3_a sar_logic_code2_a sar_logic_code1_a
-+ sar_logic_code0_a] sar_logic_dac
+Asar_logic_dac [sar_logic_done_d sar_logic_lclk_d sar_logic_latch_d sar_logic_preset_d
++ sar_logic_short_d sar_logic_hold_d sar_logic_code5_d sar_logic_code4_d sar_logic_code3_d
++ sar_logic_code2_d sar_logic_code1_d sar_logic_code0_d]
++ [sar_logic_done_a sar_logic_lclk_a sar_logic_latch_a sar_logic_preset_a sar_logic_short_a
++ sar_logic_hold_a sar_logic_code5_a sar_logic_code4_a sar_logic_code3_a sar_logic_code2_a
++ sar_logic_code1_a sar_logic_code0_a] sar_logic_dac
 .model sar_logic_dac dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=2n t_fall=2n)
 
 * OUTPUT DRIVERS
@@ -46,5 +46,6 @@ Xsar_logic_tx_hold HOLD sar_logic_hold_a VDDD VSS sg13g2_buf_2
 Xsar_logic_tx_short SHORT sar_logic_short_a VDDD VSS sg13g2_buf_2
 Xsar_logic_tx_preset PRESET sar_logic_preset_a VDDD VSS sg13g2_buf_2
 Xsar_logic_tx_latch LATCH_EN sar_logic_latch_a VDDD VSS sg13g2_buf_2
+Xsar_logic_tx_lclk LCLK sar_logic_lclk_a VDDD VSS sg13g2_buf_2
 Xsar_logic_tx_done DONE sar_logic_done_a VDDD VSS sg13g2_buf_4
 .ends sar_logic

@@ -1,6 +1,6 @@
 """Sweeps too long for CI, run by make and recorded in doc/records/.
 
-python3 -m hokan.records spread | tc-mismatch | crossings [--jobs N]
+python3 -m hokan.records spread | tc-mismatch | crossings | sampling [--jobs N]
 """
 import argparse
 import math
@@ -244,13 +244,89 @@ def crossings(jobs):
     write_record("crossings", "Blocks at the crossings", "make crossings", lines)
 
 
+# SAMPLING LOAD
+
+SAMPLING_CAPACITORS = ["0.5p", "1p", "2p"]
+SAMPLING_FIGURES = {
+    "droop_mv": "deepest dip of VREF below its quiet level",
+    "sample_error_mv": "VREF less its quiet level at the end of the sample phase",
+    "before_mv": "VREF less its quiet level just before the next sample",
+    "shift_mv": "mean VREF less its quiet level",
+}
+
+
+def sampling_config(folder):
+    """The macro's cells, corners and options with the sampling bench as the only bench."""
+    setup = (ROOT / "signoff/macro/setup.toml").read_text()
+    limits = (ROOT / "signoff/hokan.limits.toml").read_text()
+    spice_section = re.search(r"(?ms)^\[spice\].*?(?=^#|^\[\[)", setup)[0]
+    cells = re.search(r"(?ms)^\[\[cell\]\].*?(?=^# ---- Benches)", setup)[0]
+    cells = cells.replace('bench = "powerup"', 'bench = "sampling"')
+    corners = re.search(r"(?ms)^\[\[corner\]\].*?(?=^# ---- The specification)", limits)[0]
+    names = re.findall(r'(?m)^name = "(\w+)"', cells)
+    capacitors = ", ".join(f'"{c}"' for c in SAMPLING_CAPACITORS)
+    rows = "".join(f'''
+[[spec]]
+name = "{figure}"
+figure = "sampling.{figure}"
+unit = "mV"
+stretch = true
+at = {{csample = [{capacitors}]}}
+about = "{about}, 1 MHz sampling (extracted core)"
+''' for figure, about in SAMPLING_FIGURES.items())
+    text = f'''kind = "models"
+kit = "ihp-sg13g2"
+
+[models]
+no_liberty = "VREF under a sampling load only"
+
+{spice_section}
+{corners}
+{cells}
+[[bench]]
+name = "sampling"
+command = "python3 -m hokan.bench benches/sampling.sp --settle 60"
+cell = [{", ".join(f'"{n}"' for n in names)}]
+{rows}'''
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "sampling.toml"
+    path.write_text(text)
+    return path
+
+
+def sampling(jobs):
+    folder = BUILD / "sampling"
+    shutil.rmtree(folder, ignore_errors=True)
+    config = sampling_config(folder)
+    out = folder / "run"
+    run(["signoff", "sim", str(config.relative_to(ROOT)), "sampling", "--samples", "0",
+         "-j", str(jobs), "--out", str(out)])
+    lines = ["VREF with its 10 pF load and a capacitor that is charged from VREF for 400 ns of every "
+             "1 us and emptied to ground for 400 ns (benches/sampling.sp), trim held at 32, extracted "
+             "core, no mismatch. The quiet level is VREF before sampling starts, and every figure is in mV. "
+             "The dip is the charge shared between 10 pF and the sampling capacitor when its switch "
+             "closes.", "",
+             "| Corner | csample | " + " | ".join(SAMPLING_FIGURES) + " |",
+             "|---|---|" + "---|" * len(SAMPLING_FIGURES)]
+    runs = sorted(p for p in (out / "spec" / "sampling").iterdir() if p.is_dir())
+    if not runs:
+        raise MeasureError("the sampling bench left no run")
+    for path in runs:
+        found = figures(path)
+        values = " | ".join(f"{found[f]:.3f}" if f in found else "no value" for f in SAMPLING_FIGURES)
+        corner, _, capacitor = path.name.partition("_csample_")
+        lines.append(f"| {corner} | {capacitor}F | {values} |")
+    write_record("sampling", "VREF under a sampling load", "make sampling", lines)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m hokan.records")
-    parser.add_argument("record", choices=["spread", "tc-mismatch", "crossings"])
+    parser.add_argument("record", choices=["spread", "tc-mismatch", "crossings", "sampling"])
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv[1:])
     TREE[0] = tree()
-    {"spread": spread, "tc-mismatch": tc_mismatch, "crossings": crossings}[args.record](args.jobs)
+    {"spread": spread, "tc-mismatch": tc_mismatch, "crossings": crossings,
+     "sampling": sampling}[args.record](args.jobs)
     return 0
 
 

@@ -29,3 +29,9 @@ $(CORE_EXTRACTED): $(CORE_GDS) cells/core.spice cells/core_array.spice cells/cor
 	sed -E -e '/^X\S+ VSS VSS VSS VSS npn13g2 /Id' -e '/^X\S+ VSS VSS VSS rppd /Id' \
 		-e 's/^(X\S+( \S+){4} npn13g2 .*)$$/\1 selft=0/I' build/extracted/core.spice > $@
 	@test "$$(grep -ci ' npn13g2 .*selft=0' $@)" -eq 288 || { echo "$@: expected 288 npn13G2 with selft=0" >&2; exit 1; }
+
+# PICTURE OF THE CORE
+.PHONY: layout-picture
+
+layout-picture: $(CORE_GDS)
+	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/core_layout.png

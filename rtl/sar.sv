@@ -11,6 +11,7 @@ module sar (
   output logic       short,
   output logic       preset,
   output logic       latch_en,
+  output logic       lclk,
   output logic       done
 );
 
@@ -142,5 +143,16 @@ module sar (
       endcase
     end
   end
+
+  // LATCH CLOCK
+  // The latch evaluates in the low half of the compare cycle. A gate on the high
+  // half gave a few-ns pulse at the rising edge where latch_en falls, which
+  // flipped the latch's output just as cmp was sampled.
+  sar_clock_gate latch_gate (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .en    (latch_en),
+    .gclk  (lclk)
+  );
 
 endmodule

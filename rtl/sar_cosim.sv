@@ -3,7 +3,7 @@
 
 module sar_cosim (
   input  wire  [3:0]  in,   // {cmp, pok, rst_n, clk}
-  output logic [10:0] out   // {done, latch_en, preset, short, hold, code}
+  output logic [11:0] out   // {done, lclk, latch_en, preset, short, hold, code}
 );
 
   sar core (
@@ -16,7 +16,8 @@ module sar_cosim (
     .short    (out[7]),
     .preset   (out[8]),
     .latch_en (out[9]),
-    .done     (out[10])
+    .lclk     (out[10]),
+    .done     (out[11])
   );
 
 endmodule

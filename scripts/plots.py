@@ -1,5 +1,13 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the latest signoff sim runs at the typical corner."""
+"""Datasheet plots from the files that signoff runs leave.
+
+python3 scripts/plots.py [powerup|temperature|spread|psrr|noise|all] [--runs DIR]
+
+DIR holds the runs of a whole `signoff run` (DIR/hokan, DIR/crossings) or of
+`signoff sim` (DIR/hokan.sim.BENCH); it defaults to build/signoff.
+"""
+import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -11,23 +19,38 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hokan.measure import read_table  # noqa: E402
 from hokan.powerup import COLUMNS  # noqa: E402
 
-RUNS = Path("build/signoff")
 DOC = Path("doc")
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+CROSSINGS = ["cross_cold", "cross_hot"]
+SOURCE = "extracted core"
 
 
-def latest(bench, name):
-    """The bench's file from a signoff sim run, else from the last whole signoff run."""
-    for folder in (f"hokan.sim.{bench}", "hokan"):
-        path = RUNS / folder / "spec" / bench / "tt" / name
+def run_file(runs, bench, corner, name):
+    """The file that a bench's run at a corner left, from a sim run or a whole run."""
+    config = "crossings" if corner in CROSSINGS else "hokan"
+    for folder in (f"{config}.sim.{bench}", config, "."):
+        path = runs / folder / "spec" / bench / corner / name
         if path.exists():
             return path
-    raise FileNotFoundError(f"no run of {bench} at tt has left {name}")
+    raise FileNotFoundError(f"no run of {bench} at {corner} under {runs} has left {name}")
 
 
-def powerup():
-    table = latest("powerup", "powerup.txt")
-    times, columns = read_table(table, len(COLUMNS))
-    wave = dict(zip(COLUMNS, columns))
+def columns(path):
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    return [[float(row[i]) for row in rows] for i in range(len(rows[0]))]
+
+
+def save(figure, name, title):
+    figure.axes[0].set_title(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=90)
+    plt.close(figure)
+    print(f"wrote doc/{name}")
+
+
+def powerup(runs):
+    times, values = read_table(run_file(runs, "powerup", "tt", "powerup.txt"), len(COLUMNS))
+    wave = dict(zip(COLUMNS, values))
     micro = [t * 1e6 for t in times]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     top.plot(micro, wave["vddsrc"], label="VDD source")
@@ -41,30 +64,67 @@ def powerup():
     bottom.set_ylim(-10, 10)
     bottom.set_ylabel("VREF - final (mV)")
     bottom.set_xlabel("time (us)")
-    top.set_title("Power-up at tt, extracted core, powerup bench of signoff/hokan.toml", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(DOC / "powerup_tt.png", dpi=90)
+    save(figure, "powerup_tt.png", f"Power-up with calibration, 10 us ramp, tt, {SOURCE}, powerup bench")
 
 
-def temperature():
-    figure, axis = plt.subplots(figsize=(6.4, 3.6))
-    for name, label in (("sweep.txt", "with Q6"), ("sweep_no_q6.txt", "Q6's base on its emitter")):
-        rows = [line.split() for line in latest("tc", name).read_text().splitlines() if line.strip()]
-        axis.plot([float(r[0]) for r in rows], [float(r[1]) * 1e3 for r in rows], label=label)
+def temperature(runs):
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    for corner in CORNERS + CROSSINGS:
+        temps, vref = columns(run_file(runs, "tc", corner, "sweep.txt"))[:2]
+        axis.plot(temps, [v * 1e3 for v in vref], label=corner)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("VREF (mV)")
-    axis.set_title("VREF over temperature at tt, code held, extracted core, tc bench of signoff/hokan.toml",
-                   fontsize=8)
     axis.legend(fontsize=7)
     axis.grid(True)
-    figure.tight_layout()
-    figure.savefig(DOC / "vref_temperature_tt.png", dpi=90)
+    save(figure, "vref_temperature.png", f"VREF over temperature, code held after calibration, {SOURCE}, tc bench")
 
+
+def spread(runs):
+    values = []
+    with open(runs / "hokan" / "spec" / "values.csv") as table:
+        for row in csv.DictReader(table):
+            if row["row"] == "vref_spread":
+                values.append(float(row["value"]))
+    if len(values) < 2:
+        raise FileNotFoundError(f"{runs}/hokan/spec/values.csv holds no samples of vref_spread")
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    mean = sum(values) / len(values)
+    axis.hist([v - mean for v in values], bins=12)
+    axis.set_xlabel("VREF less the mean (mV)")
+    axis.set_ylabel("samples")
+    save(figure, "vref_spread.png", f"Calibrated VREF over {len(values)} mismatch samples at tt, {SOURCE}, powerup bench")
+
+
+def psrr(runs):
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for corner in CORNERS:
+        frequency, rejection = columns(run_file(runs, "psrr", corner, "psrr.txt"))[:2]
+        axis.semilogx(frequency, rejection, label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both")
+    save(figure, "psrr.png", f"Supply rejection, trim at 32, {SOURCE}, psrr bench")
+
+
+def noise(runs):
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    frequency, density = columns(run_file(runs, "noise", "tt", "noise.txt"))[:2]
+    axis.loglog(frequency, [d * 1e9 for d in density])
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("VREF noise (nV/rtHz)")
+    axis.grid(True, which="both")
+    save(figure, "noise_tt.png", f"Output noise density at tt, trim at 32, {SOURCE}, noise bench")
+
+
+PLOTS = {"powerup": powerup, "temperature": temperature, "spread": spread, "psrr": psrr, "noise": noise}
 
 if __name__ == "__main__":
-    wanted = sys.argv[1] if len(sys.argv) > 1 else "all"
+    parser = argparse.ArgumentParser(prog="scripts/plots.py")
+    parser.add_argument("plot", nargs="?", default="all", choices=list(PLOTS) + ["all"])
+    parser.add_argument("--runs", type=Path, default=Path("build/signoff"))
+    args = parser.parse_args()
     DOC.mkdir(exist_ok=True)
-    if wanted in ("powerup", "all"):
-        powerup()
-    if wanted in ("temperature", "all"):
-        temperature()
+    for name, plot in PLOTS.items():
+        if args.plot in (name, "all"):
+            plot(args.runs)

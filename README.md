@@ -12,7 +12,7 @@ hokan-ref is a 1.2 V class bandgap reference hard macro for the reference input 
    +---+-----+     +----------------------------+       +--+-------+--+   VLREF |  Q6C |
    | startup +--kick into D1, POK                          |OUT    ^ code, hold, short, preset
    +---------+------------------------------------> latch <+-------+---- VLREF
-                                 !CLK AND latch_en -->|  cmp, pokl (hv->lv)
+                      lclk (clock gate in the SAR) -->|  cmp, pokl (hv->lv)
                                                          v
                                VDDD, CLK, RST_N --> sar (SystemVerilog, d_cosim) --> CODE[5:0], DONE
 ```

@@ -1,6 +1,6 @@
 # SAR calibration logic
 
-The SAR is the macro's only logic. It waits for POK, isolates the OTA from the follower gate, trims the OTA offset with a 6-bit successive approximation and hands the loop back with the final code. It is written in SystemVerilog (`rtl/sar.sv`, module `sar`) and runs inside ngspice through d_cosim and Icarus, wrapped by the cell `sar_logic` in `cells/sar_logic.spice`.
+The SAR is the macro's only logic. It waits for POK, isolates the OTA from the follower gate, trims the OTA offset with a 6-bit successive approximation and hands the loop back with the final code. It is written in SystemVerilog (`rtl/sar.sv`, module `sar`, with the latch clock gate in `rtl/sar_clock_gate.sv`) and runs inside ngspice through d_cosim and Icarus, wrapped by the cell `sar_logic` in `cells/sar_logic.spice`.
 
 ## Operation
 
@@ -13,7 +13,7 @@ One clock cycle is 1 us. RST_N resets every flip-flop asynchronously. POK is syn
 | 14 | entry | short and preset rise, code stays 32 |
 | 15 + 3k | trial (e0) | apply the previous decision, set trial bit 5 - k, preset high |
 | 16 + 3k | amplify (e1) | preset low |
-| 17 + 3k | compare (e2) | latch_en high, the latch fires while CLK is high |
+| 17 + 3k | compare (e2) | latch_en high, lclk pulses in the low half of this cycle |
 | 33 | hand-back | apply the bit 0 decision, preset high, short low, latch_en low |
 | 34 | done | preset and hold low, done high |
 
@@ -25,6 +25,12 @@ Two cases are not fixed by the architecture, and we chose as follows:
 
 - A loss of the synchronised POK at any time before DONE (settling wait, entry, steps or the first hand-back edge) returns the machine to idle with code 32 and hold, short and preset low. It restarts when POK comes back.
 - No reset synchroniser is used on RST_N. After release every flip-flop either stays in its reset state or samples POK, so recovery timing on RST_N cannot corrupt the state.
+
+## Latch clock
+
+The comparator latch is clocked by lclk, which is !CLK AND latch_en. It is made in the logic by `sar_clock_gate`, so it is synthesised and timed with the rest of the SAR. The gate is the kit's lgcp arrangement on the inverted clock: a latch that is transparent while CLK is high catches latch_en, and its output is ANDed with !CLK. The latch therefore evaluates on the falling CLK edge in the middle of the compare cycle, 1.5 cycles after the preset is released, and lclk falls at the rising edge where the SAR samples cmp. latch_en changes only just after a rising edge, while CLK is high and the gate's output is low, so every lclk pulse spans a whole low half of CLK.
+
+The enable latch is cleared by RST_N. Without this, a clock held low through reset would leave lclk unknown until the first rising edge, and in the co-simulation the dac_bridge would put its 0.6 V unknown level on the latch clock.
 
 ## Ports
 
@@ -38,16 +44,19 @@ Two cases are not fixed by the architecture, and we chose as follows:
 | hold | out | OTA output released from the follower gate |
 | short | out | INN on C2 and Miller capacitor out |
 | preset | out | OTA output preset to VLREF |
-| latch_en | out | latch clock enable (latch clock is !CLK AND latch_en, a kit NOR2B in `cells/hokan.spice`) |
+| latch_en | out | latch clock enable |
+| lclk | out | latch clock, !CLK AND latch_en from the clock gate |
 | done | out | calibration finished |
 
-Every output comes straight from a flip-flop. The wrapper `sar_cosim` in `rtl/sar_cosim.sv` has one input vector `in[3:0] = {cmp, pok, rst_n, clk}` and one output vector `out[10:0] = {done, latch_en, preset, short, hold, code}`, so that no simulator can reorder the ports.
+Every output but lclk comes straight from a flip-flop. The wrapper `sar_cosim` in `rtl/sar_cosim.sv` has one input vector `in[3:0] = {cmp, pok, rst_n, clk}` and one output vector `out[11:0] = {done, lclk, latch_en, preset, short, hold, code}`, so that no simulator can reorder the ports.
 
 The cell's port order is:
 
 ```
-sar_logic VDDD VSS CLK RST_N POK CMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET LATCH_EN DONE
+sar_logic VDDD VSS CLK RST_N POK CMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET LATCH_EN LCLK DONE
 ```
+
+In `hokan` the LCLK pin drives the latch's clock directly. LATCH_EN stays connected to a net of the same name and has no load there.
 
 ## Build
 
@@ -57,11 +66,11 @@ sar_logic VDDD VSS CLK RST_N POK CMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SH
 make sar
 ```
 
-It compiles both RTL files with `iverilog -g2012 -Wall -s sar_cosim` into `build/sar/sar.vvp`, which is what d_cosim loads. `make sar-clean` removes `build/sar`.
+It compiles the three RTL files with `iverilog -g2012 -Wall -s sar_cosim` into `build/sar/sar.vvp`, which is what d_cosim loads. `make sar-tb` runs the testbench and the reset test (below), and `make sar-clean` removes `build/sar`.
 
 ## Co-simulation cell
 
-Inputs enter through one `sg13g2_buf_1` each on VDDD, then an adc_bridge. The logic drives a dac_bridge, and every output pin is driven by a standard cell on VDDD (`sg13g2_buf_4` for CODE and DONE, `sg13g2_buf_2` for the rest), so the outputs have real edges and drive strength.
+Inputs enter through one `sg13g2_buf_1` each on VDDD, then an adc_bridge. The logic drives a dac_bridge, and every output pin is driven by a standard cell on VDDD (`sg13g2_buf_4` for CODE and DONE, `sg13g2_buf_2` for the rest, LCLK included), so the outputs have real edges and drive strength.
 
 | Element | Setting |
 |---|---|
@@ -75,7 +84,8 @@ Notes on these settings:
 - The dac_bridge high level is fixed at 1.2 V, within 0.12 V of VDDD at every corner. It only drives the gates of the output buffers. The quiet VDDD current of our bench, cell included, is about 3 nA at 1.2 V and 13 nA at 1.32 V, where the output buffers' PMOS see only 0.12 V of gate drive to turn off.
 - `$ROOT` is replaced by the repository root by the sign-off tool. A deck run by hand needs a copy of the cell with the path filled in.
 - `ivlng` is given by name. d_cosim looks it up in ngspice's library directory, fixed when ngspice was built (`/usr/local/lib/ngspice` on our machines), and ivlng.so finds `libvvp.so` and `ivlng.vpi` there too. The cell therefore carries no absolute path, but it needs an ngspice built with that library directory.
-- d_cosim vectors are MSB first, so `d_in[0]` is `in[3]` (cmp) and `d_out[0]` is `out[10]` (done).
+- d_cosim vectors are MSB first, so `d_in[0]` is `in[3]` (cmp) and `d_out[0]` is `out[11]` (done).
+- LCLK passes through the input receiver, the bridges, the d_cosim delay and its driver, so it follows CLK by about 6 ns where the kit NOR2B that made it before took about 1 ns. Both of its edges are far from the compare edge and the latch's decision window.
 
 ## Verification
 
