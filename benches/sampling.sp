@@ -1,6 +1,5 @@
 hokan_analog driving the sampling capacitor of an ADC at 1 MHz, trim held at 32
 .include macro.inc
-.param csample=1p
 VVDD VDDSRC 0 {vdd}
 RVDD VDDSRC VDD 10
 VVDDD VDDDSRC 0 {vddd}

@@ -113,6 +113,17 @@ def glitch(times, values, start, final=None):
     return max(after)
 
 
+def overshoot(times, values, end, final=None):
+    """Highest value before end, less final (the last sample unless given): positive when
+    values rose above their final level on the way."""
+    times, values = _checked(times, values)
+    final = values[-1] if final is None else final
+    before = [v for t, v in zip(times, values) if t <= end]
+    if not before:
+        raise MeasureError("no sample before the end")
+    return max(before) - final
+
+
 # CALIBRATION LATCH
 
 def reversals(times, clock, decision, level, window):

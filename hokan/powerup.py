@@ -1,7 +1,7 @@
 """Figures of the power-up bench: python3 -m hokan.powerup TABLE VDDD."""
 import sys
 
-from hokan.measure import MeasureError, crossing, glitch, read_table, ready_time
+from hokan.measure import MeasureError, crossing, glitch, overshoot, read_table, ready_time
 
 COLUMNS = ["vddsrc", "vref", "done", "hold", "gate", "idd", "vce1", "vce2", "vce6",
            "code0", "code1", "code2", "code3", "code4", "code5"]
@@ -27,6 +27,7 @@ def figures(times, columns, vddd):
         "idd_ua": _average(window) * 1e6,
         "code": code,
         "glitch_mv": glitch(times, wave["vref"], done_at) * 1e3,
+        "overshoot_mv": overshoot(times, wave["vref"], done_at) * 1e3,
         "cal_vdd_v": _at(times, wave["vddsrc"], hold_at),
         "gate_droop_mv": abs(gate_before_release - gate_at_hold) * 1e3,
     }

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from hokan.measure import (MeasureError, beta_fit, bow_ppm, box_tc_ppm, crossing, glitch, last_exit,
-                           read_table, ready_time, reversals)
+                           overshoot, read_table, ready_time, reversals)
 
 
 # BOX TC
@@ -113,6 +113,17 @@ def test_glitch_signs():
     assert glitch(times, [1.2, 1.25, 1.18, 1.2, 1.2], start=1) == pytest.approx(0.05)
     assert glitch(times, [1.2, 1.18, 1.25, 1.2, 1.2], start=1) == pytest.approx(0.05)
     assert glitch(times, [1.2, 1.25, 1.18, 1.2, 1.2], start=2) == pytest.approx(0.02)
+
+
+def test_overshoot_before_the_end_only():
+    times = [0, 1, 2, 3, 4]
+    assert overshoot(times, [0.0, 1.25, 1.18, 1.3, 1.2], end=2) == pytest.approx(0.05)
+    assert overshoot(times, [0.0, 1.18, 1.25, 1.3, 1.2], end=2) == pytest.approx(0.05)
+    assert overshoot(times, [0.0, 1.1, 1.15, 1.2, 1.2], end=2) == pytest.approx(-0.05)
+    with pytest.raises(MeasureError):
+        overshoot(times, [0.0, 1.1, 1.15, 1.2, 1.2], end=-1)
+    with pytest.raises(MeasureError):
+        overshoot(times, [0.0, 1.1], end=2)
 
 
 def test_read_table(tmp_path):
