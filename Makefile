@@ -8,6 +8,7 @@ include mk/layout.mk
 include mk/rules.mk
 include mk/threshold.mk
 include mk/flow.mk
+include mk/model.mk
 
 .PHONY: all deps powerup plots test pytest signoff clean spread tc-mismatch crossings sampling
 
@@ -21,7 +22,9 @@ powerup: deps sar extracted
 	$(SIGNOFF) sim signoff/hokan.toml powerup --corner tt --samples 0
 	$(PYTHON) scripts/plots.py powerup
 
-plots: deps sar extracted
+# DATASHEET PLOTS
+# From the runs that a whole `make signoff` leaves in build/signoff.
+plots: deps layout-picture
 	$(PYTHON) scripts/plots.py all
 
 # TESTS AND SIGN-OFF

@@ -17,6 +17,7 @@ CLOAD VREF 0 10p
 
 .control
 noise v(vref) vvdd dec 20 0.1 10
+setplot noise1
 wrdata noise.txt onoise_spectrum
 setplot noise2
 let vn_uvrms = 1e6 * onoise_total

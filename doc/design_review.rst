@@ -37,8 +37,8 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - high
      - PTAT tail with the pair in weak inversion, DAC unit of VREF over a resistor of the
        bias generator's type.
-     - ota notes (step over corners and temperature, block decks); step_mv is not printed by
-       the cal bench yet.
+     - step bench (row trim_step): 0.352, 0.368 and 0.308 mV at tt, ss_cold and ff_hot
+       (run A of the datasheet, commit 6dd2435, extracted core).
    * - M4
      - INP on C1 closes a positive loop, because d(C1 - C2)/dVREF is positive.
      - high
@@ -50,9 +50,10 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - With POK meaning only that the core runs, a 1 ms ramp calibrates near 2 V.
      - medium
      - POK also needs VDD above about 2.85 V.
-     - startup bench at ramp_us 1000 (row startup), which prints pok_vdd_v: POK rose at
-       2.90 V on the 1 ms ramp at tt (schematic). A 1 ms power-up with calibration is not
-       run yet.
+     - startup bench at ramp_us 1000 (row startup): POK rose at 2.93 to 2.95 V. The
+       powerup_slow bench (1 ms ramp with calibration) started the trim at 2.983 to
+       2.996 V and ended on code 32 at every corner (run A, commit 6dd2435, extracted
+       core).
    * - B1
      - The npn13G2 first-order bandgap is near 1.05 V, under the 1.10 V floor.
      - high
@@ -89,7 +90,8 @@ finding that only a later corner, mismatch or layout run can cover says so.
        35, 1.01 mV off), and nothing drove VLREF.
      - high
      - As M1; VLREF is made in the follower cell.
-     - cal bench offset_mv. The known +2.0 mV case is not run yet.
+     - cal bench offset_mv; cal_known (row cal_known): known offsets of +2 and -2 mV end
+       within one code of the prediction at every corner (run A, commit 6dd2435).
    * - O3
      - The curvature term had the wrong sign for npn13G2, whose beta falls with
        temperature.
@@ -160,7 +162,8 @@ finding that only a later corner, mismatch or layout run can cover says so.
        centres; Q2 48 units, Q1 192 units.
      - make spread (doc/records/spread.md, schematic, code 32): HBT 2.97, collector loads
        1.24, emitter string 0.87, divider 0.45 mV, rss of the core's groups 3.36 mV. The
-       calibrated spread is the vref_spread row (README).
+       calibrated spread, row vref_spread, is a sigma of 2.54 mV over 30 of 30 samples
+       (run A of the datasheet, commit 6dd2435, extracted core).
    * - L3
      - The crossings of passives against transistors failed the TC limit (73 and
        49.5 ppm/C).

@@ -169,7 +169,7 @@ def sweep_without_q6(common):
     return sweep(held, "sweep_no_q6", (27, nodes["vref"]), attempts=[""])
 
 
-def main(argv):
+def main(argv, without_q6=True):
     header, netlist, vddd = environment()
     sar = sar_model()
     common = dict(header=header, netlist=netlist, analog=ROOT / "cells/hokan_analog.spice",
@@ -200,11 +200,12 @@ def main(argv):
     temps, vrefs = sweep(common, "sweep", (at, nodes["vref"]))
     # The comparison with Q6 held off feeds printed rows only, so its failure is reported
     # and leaves those rows without a value rather than voiding the tc row.
-    try:
-        _, bare = sweep_without_q6(common)
-    except MeasureError as error:
-        print(f"no comparison without Q6: {error}", file=sys.stderr)
-        bare = None
+    bare = None
+    if without_q6:
+        try:
+            _, bare = sweep_without_q6(common)
+        except MeasureError as error:
+            print(f"no comparison without Q6: {error}", file=sys.stderr)
 
     print(f"code = {code}")
     print(f"reruns = {repeats}")

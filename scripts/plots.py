@@ -7,7 +7,6 @@ DIR holds the runs of a whole `signoff run` (DIR/hokan, DIR/crossings) or of
 `signoff sim` (DIR/hokan.sim.BENCH); it defaults to build/signoff.
 """
 import argparse
-import csv
 import sys
 from pathlib import Path
 
@@ -18,6 +17,7 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hokan.measure import read_table  # noqa: E402
 from hokan.powerup import COLUMNS  # noqa: E402
+from hokan.records import sample_values  # noqa: E402
 
 DOC = Path("doc")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -80,16 +80,13 @@ def temperature(runs):
 
 
 def spread(runs):
-    values = []
-    with open(runs / "hokan" / "spec" / "values.csv") as table:
-        for row in csv.DictReader(table):
-            if row["row"] == "vref_spread":
-                values.append(float(row["value"]))
-    if len(values) < 2:
-        raise FileNotFoundError(f"{runs}/hokan/spec/values.csv holds no samples of vref_spread")
+    values, missing = sample_values(runs / "hokan", "powerup", "vref_mv")
+    if len(values) < 2 or missing:
+        raise FileNotFoundError(f"the powerup samples under {runs}/hokan give {len(values)} values, "
+                                f"{len(missing)} without one")
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
-    mean = sum(values) / len(values)
-    axis.hist([v - mean for v in values], bins=12)
+    mean = sum(values.values()) / len(values)
+    axis.hist([v - mean for v in values.values()], bins=12)
     axis.set_xlabel("VREF less the mean (mV)")
     axis.set_ylabel("samples")
     save(figure, "vref_spread.png", f"Calibrated VREF over {len(values)} mismatch samples at tt, {SOURCE}, powerup bench")
@@ -110,9 +107,9 @@ def psrr(runs):
 def noise(runs):
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     frequency, density = columns(run_file(runs, "noise", "tt", "noise.txt"))[:2]
-    axis.loglog(frequency, [d * 1e9 for d in density])
+    axis.loglog(frequency, [d * 1e6 for d in density])
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("VREF noise (nV/rtHz)")
+    axis.set_ylabel("VREF noise (uV/rtHz)")
     axis.grid(True, which="both")
     save(figure, "noise_tt.png", f"Output noise density at tt, trim at 32, {SOURCE}, noise bench")
 

@@ -32,40 +32,44 @@ hokan-ref is a 1.2 V class bandgap reference hard macro for the reference input 
 
 ## Results
 
-Every figure below is from one whole run of `.ci/run` on a clean clone of this tree (the closing CI run), that is `signoff run` on `signoff/core.toml`, `signoff/crossings.toml` and `signoff/hokan.toml`. Every bench of the macro simulates the extracted core (Magic's netlist with self-heating off and the all-VSS dummies left out), with the other blocks as schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives and HBT wcs) and ff_hot (3.6 V, 125 C, bcs). The mismatch column is over 30 fixed-seed samples at tt. Nothing here comes from the model, which is not built yet.
+The macro's datasheet is `doc/datasheet.md`. Every figure below is from one whole run of `.ci/run` on a clean clone of commit 6dd2435 (run A of the datasheet), that is `signoff run` on `signoff/core.toml`, `signoff/crossings.toml` and `signoff/hokan.toml`. Every bench of the macro simulates the extracted core (Magic's netlist with self-heating off and the all-VSS dummies left out), with the other blocks as schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives and HBT wcs) and ff_hot (3.6 V, 125 C, bcs). The mismatch column is over 30 fixed-seed samples at tt.
 
 | Figure | Specification | tt | ss_cold | ff_hot | Mismatch at tt |
 |---|---|---|---|---|---|
-| VREF after calibration, 10 us ramp (V) | 1.10 to 1.30 | 1.2321 | 1.2370 | 1.2273 | sigma 4.93 mV (limit 4 mV), unmet |
-| Box TC, -40 to 125 C (ppm/C) | at most 40, 15 stretch | 7.47 | 15.25 | 13.44 | |
-| Bow with Q6, box less its line (ppm/C) | printed | 7.33 | 7.79 | 11.18 | |
-| Box TC with Q6's base on its emitter (ppm/C) | printed | 27.32 | 50.93 | 21.86 | |
-| Residual OTA input offset (mV) | at most 0.5 | 0.027 | 0.367 | 0.100 | 0.011 to 0.623, unmet (seed 12) |
+| VREF after calibration, 10 us ramp (V) | 1.10 to 1.30 | 1.2321 | 1.2361 | 1.2274 | sigma 2.54 mV (at most 4) |
+| Box TC, -40 to 125 C (ppm/C) | at most 40, 15 stretch | 7.47 | 15.34 | 13.44 | |
+| Bow with Q6, box less its line (ppm/C) | printed | 7.33 | 7.47 | 11.17 | |
+| Box TC with Q6's base on its emitter (ppm/C) | printed | 27.58 | no value | no value | |
+| Residual OTA input offset (mV) | at most 0.5 | 0.027 | 0.002 | 0.100 | 0.003 to 0.274 |
 | Trim step at the OTA input (mV) | 0.28 to 0.40 (design) | 0.352 | 0.368 | 0.308 | |
-| Known offset of +2 and -2 mV, code error (codes) | at most 1 (design) | 0, 0 | 0, 0 | 0, 1 | |
-| Ready time from VDD at 3.0 V, 10 us ramp (us) | at most 100 | 38.4 | 60.5 | 35.2 | |
-| Hand-back glitch of VREF (mV) | at most 50 (design) | 0.78 | 0.87 | 0.86 | |
-| Supply current (uA) | at most 70 at tt | 54.2 | 31.9 | 205.8 | |
+| Known offset of +2 and -2 mV, code error (codes) | at most 1 (design) | 0, 1 | 0, 0 | 0, 0 | |
+| Ready time from VDD at 3.0 V, 10 us ramp (us) | at most 100 | 38.4 | 60.5 | 35.7 | 38.4 to 40.8 |
+| Hand-back disturbance of VREF (mV) | at most 50 (design) | 0.78 | 0.84 | 1.00 | 0.76 to 13.5 |
+| Supply current (uA) | at most 70 at tt | 54.2 | 31.8 | 205.8 | 51.4 to 56.3 |
 | PSRR at 1 kHz (dB) | at least 55 | 80.2 | 73.4 | 84.2 | |
 | Least phase margin, main and trim DAC loops (deg) | at least 45 | 70.1 | 71.2 | 55.6 | |
-| Highest npn13G2 VCE, ramp included (V) | at most 1.5 | 1.010 | 1.020 (1.046 at 3.6 V) | 1.135 | |
-| VREF 20 us after a 10 us and a 1 ms ramp, trim at 32 (V) | 1.10 to 1.30 | 1.2321, 1.2321 | 1.2614, 1.2361 | 1.2273, 1.2273 | |
-| VREF after a 1 ms ramp with calibration (V) | 1.10 to 1.30 | 1.2321 | 1.2370 | 1.2273 | |
-| VDD when the trim starts on a 1 ms ramp (V) | at least 2.75 (design) | 2.988 | 2.996 | 2.983 | |
-| Output noise 0.1 to 10 Hz, estimate from .noise (uV rms) | printed | 37.2 | | | |
+| Highest npn13G2 VCE, ramp included (V) | at most 1.5 | 1.010 | 1.020 (1.045 at 3.6 V) | 1.135 | |
+| VREF 20 us after a 10 us and a 1 ms ramp, trim at 32 (V) | 1.10 to 1.30 | 1.2321, 1.2321 | 1.2614, 1.2361 | 1.2274, 1.2274 | |
+| VREF after a 1 ms ramp with calibration (V) | 1.10 to 1.30 | 1.2321 | 1.2361 | 1.2274 | |
+| VDD when the trim starts on a 1 ms ramp (V) | at least 2.75 (design) | 2.989 | 2.996 | 2.983 | |
+| Output noise 0.1 to 10 Hz, estimate from .noise (uV rms) | printed | 37.2 (run D) | | | |
+| Model against transistors, VREF -40 to 125 C (mV) | at most 1 | 0.374 (run E) | | | |
+| SAR testbench: failures, cases; unknown outputs after reset | 0, at least 64; 0 | 0, 84; 0 | | | |
+| SAR flow: route violations, slack slow and fast with 5 % derate (ns) | 0; at least 0 | 0; 0.0000, 0.0000 | | | |
 
-At the crossings of passives against transistors (`signoff/crossings.toml`) the box TC is 32.09 ppm/C at cross_cold and 27.53 ppm/C at cross_hot, and VREF 1.2410 and 1.2196 V. The drawn core passes the kit's DRC deck and LVS, and its own row, the VREF at which its collectors balance, lies from 1.2315 to 1.2359 V over the corners. The supply current at ff_hot includes Q6's collector current. The closing run took 55 minutes of wall time and 297 minutes of CPU on 8 cores, over the 200 minutes that CI allows for a 2-core machine.
+At the crossings of passives against transistors (`signoff/crossings.toml`) the box TC is 32.09 ppm/C at cross_cold and 27.54 ppm/C at cross_hot, and VREF 1.2410 and 1.2196 V. The drawn core passes the kit's DRC deck and LVS. The supply current at ff_hot includes Q6's collector current. Run A took 40 minutes of wall time and 197 minutes of CPU on 8 cores while other simulations shared the machine. The noise figure (run D) is from the noise bench after its table was fixed, and the model's figure (run E) from the model bench, both on the same circuit at tt. The SAR's slack is exactly zero because the clock gate's latch borrows (`doc/sar_flow.md`).
 
-What is unmet or not built is listed in `signoff/pending`, which CI prints. The power-up at typical and VREF over temperature are plotted in `doc/powerup_tt.png` and `doc/vref_temperature_tt.png`, and the drawn core in `doc/core_layout.png`.
+What is unmet or not built is listed in `signoff/pending`, which CI prints. The datasheet's plots are made by `make plots` from the runs of a whole sign-off.
 
 ## Tools and commands
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 (with pytest and matplotlib, which the Makefile installs from PyPI when missing), a Python with the klayout module named by `$PYTHON_EXE`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool of this workplace. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with its slang frontend, OpenROAD with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 (with pytest and matplotlib, which the Makefile installs from PyPI when missing), a Python with the klayout module named by `$PYTHON_EXE`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool of this workplace. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
 - `make` runs the main job: the SAR is built for Icarus, the core is drawn and extracted, the macro powers up and calibrates at typical (`signoff sim signoff/hokan.toml powerup --corner tt --samples 0`), and `doc/powerup_tt.png` is plotted.
-- `make test` runs the tests of the measurement code and of the rule script, the rule script on the drawn core (`make rules`), and then `signoff run` whole on each configuration in `signoff/`: `core.toml` (the drawn core, kind analog), `crossings.toml` (the two crossings of passives against transistors) and `hokan.toml` (the macro).
+- `make test` runs the tests of the measurement code, the model and the rule script, the rule script on the drawn core (`make rules`), and then `signoff run` whole on each configuration in `signoff/`: `core.toml` (the drawn core, kind analog), `crossings.toml` (the two crossings of passives against transistors) and `hokan.toml` (the macro).
 - `make layout` draws the core into `build/layout/core.gds`, and `make extracted` writes the extracted netlist that the macro's benches simulate.
-- `make spread`, `make tc-mismatch` and `make crossings` run the sweeps that are too long for CI and write their tables to `doc/records/`, each naming the commit it ran; `make threshold` runs the known-offset bench around the code 32/33 boundary at each corner, and its results are in `doc/ota.md`.
+- `make sar-tb` runs the SAR's testbench and reset test in Icarus, and `make sar-flow` takes the SAR through the kit's OpenROAD flow into `build/sar_flow`.
+- `make spread`, `make tc-mismatch`, `make crossings`, `make sampling` and `make model-records` run the sweeps that are too long for CI and write their tables to `doc/records/`, each naming the commit it ran; `make threshold` runs the known-offset bench around the code 32/33 boundary at each corner, and its results are in `doc/ota.md`.
 
 The macro's benches are plain ngspice decks in `benches/`. Signoff runs them through `hokan.bench`, which puts the corner's header and netlist ahead of the deck, repeats a run that ngspice stops with 'timestep too small' with a tighter Newton tolerance, and starts an operating point from a short power-up where the circuit's DC solution does not converge from scratch.
 
@@ -75,9 +79,10 @@ The macro's benches are plain ngspice decks in `benches/`. Signoff runs them thr
 |---|---|
 | cells | one block a file, hand-written SPICE; `core_array.spice` and `core_res.spice` are typed out by `scripts/gen_core_array.py` |
 | layout | `core.py`, the klayout.db script that draws the core, and `rules.py`, the project's own check of LU.b and the wide-metal spacings |
-| rtl | the SAR state machine and its d_cosim wrapper |
-| benches | plain ngspice decks, one a bench |
-| hokan | measurement code (box TC, bow, ready time, glitch, beta fit), the command benches and the recorded sweeps |
+| rtl | the SAR state machine, its latch clock gate and its d_cosim wrapper |
+| flow | the SAR's design configuration for the OpenROAD flow |
+| benches | plain ngspice decks, one a bench; `sar/` holds the SAR's testbenches and `model/` the model's fit decks |
+| hokan | measurement code (box TC, bow, ready time, glitch, beta fit), the model of the macro, the command benches and the recorded sweeps |
 | signoff | the configurations, the copied locked limits, the shared cell and bench list in `macro/` and the pending list |
-| tests | tests of the measurement code and the rule script; `cases/` holds the rule script's test layouts and the planted faults |
+| tests | tests of the measurement code, the model and the rule script; `cases/` holds the rule script's test layouts and the planted faults |
 | doc | design notes, the design review table, design failures, records of the long sweeps, plots |

@@ -1,6 +1,6 @@
 # Design failures met on the way
 
-Each note gives what was seen, the cause and the fix. All are from the schematic.
+Each note gives what was seen, the cause and the fix. All are from the schematic or the benches.
 
 ## VCORE at 3.1 V in the first start-up run
 
@@ -101,3 +101,11 @@ The tc bench calibrates in one ngspice run and sweeps the held code in another. 
 ## Operating point with Q6 turned off
 
 The comparison without Q6 needs the macro's operating point with Q6's bases on its emitter. Solved afresh from the calibrated state's node voltages, it failed at tt in the closing run of the rebuilt core (gmin and source stepping, then 11 minutes of transient operating point, then a repeat), and in two of nine mismatch samples it landed on VREF 1.4 to 2.1 V. The tc bench now turns Q6 off by a source between X and the bases (knob times V(Q6E) - V(X)), swept from 0 to 1 at 27 C from the calibrated state, which converges in seconds, and starts the sweep without Q6 from that state's node voltages. At ss_cold even that fresh operating point lands on 1.345 V instead of 1.2387 V (`signoff sim signoff/hokan.toml tc --corner ss_cold`), so each sweep first checks its operating point at 27 C against the state it starts from and stops at once when it misses; the sweep without Q6 is tried once, and the printed rows without Q6 then have no value at that corner. Two sweeps in one ngspice analysis (knob inside temperature) solved a fresh operating point at every temperature, about 40 s each.
+
+## Noise bench wrote no table
+
+Once the noise bench wrote its spectrum to a table, it stopped at tt with "no such vector onoise_spectrum", so the noise row had no value in a whole run (commit 6dd2435). After `noise` ngspice leaves the integrated plot (noise2) current, and the spectrum lies in noise1. The deck now selects noise1 before writing the table and noise2 before the total.
+
+## Every sampling capacitor gave the same figures
+
+The first `make sampling` gave identical figures at 0.5, 1 and 2 pF. The deck set `.param csample=1p` after the header of the run, so it overrode the value of each run. The deck now takes csample from the run only.

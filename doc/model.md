@@ -1,0 +1,79 @@
+# Model of the macro
+
+The model (`hokan/model.py`) writes VREF of the calibrated macro as the core's equations, with every parameter fitted from small decks of the blocks at the corner. The model bench (`python3 -m hokan.modelbench`, bench `model`) runs those decks, fits the model, calibrates and sweeps the transistors through the tc bench in the same run, and prints the largest difference between the two over every 1 C point from -40 to 125 C. The transistor figures are from the schematic with the extracted core, and every other figure in this note is from the model.
+
+## Equations
+
+Each line is a named function or term in `hokan/model.py`. T0 is 27 C, VT = kT/q, and units are per npn13G2 unit (Q1 192, Q2 48, Q6 48).
+
+- Junction: VBE(T, IC) = n(T).[VG0 - (VG0 - V0).T/T0 - eta.VT.ln(T/T0) + VT.ln(IC/I0)], with the emission coefficient n(T) = n0 + n1.(T - T0) of the kit's VBIC card. At 27 C n(T) puts dVBE 2.3 % above VT ln 32, and the usual form without the scaling misses VBE by 0.08 mV.
+- Current gain: beta(T) = beta_inf.exp(-dEG/kT), fitted on its own for a Q1 unit, a Q2 unit and a Q6 unit, since beta depends on the density.
+- Resistors: R(T) = R27.(1 + tc1.dT + tc2.dT^2) for each resistor of the core, measured in the core itself.
+- Collector-substrate leakage of one unit: iL(T) = iL,floor + iL,125.exp(-EA/k.(1/T - 1/T125)). The floor is the solver's junction shunt (gmin), which the transistors carry as well.
+- Loop: Rc1.(IC1 + 192.iL) - Rc2.(IC2 + 48.iL) = dC, where dC = V(C2) - V(C1) = dC32 + (code - 32).step is the residual offset that the loop holds.
+- PTAT pair: IC1.(1 + 1/beta1).R1 = n(T).VT.ln(4.IC2/IC1), and I = IC1.(1 + 1/beta1) + IC2.(1 + 1/beta2).
+- Curvature: IB6 = (I - VBE6/R3)/(1 + (beta6 + 1).R0/R3), solved with IB6 = 48.IC(VBE6)/beta6 by bisection on VBE6.
+- Base node: VB = VBE2(IC2/48) + I.(R2 + R3) - IB6.R3.
+- Output: VREF = VB.(1 + Rt/Rb) + (IC1/beta1 + IC2/beta2).Rt. The figure q6_term_mv is IB6.R3.(1 + Rt/Rb) at 125 C.
+- Trim: the SAR ends on the code nearest to zero dC, so the residual at the input lies within half a step.
+- Noise: vn = sqrt(integral of S(f) df) over the .noise spectrum of the closed loop, by trapezoids.
+
+## Decks of the fit
+
+The decks are in `benches/model/`. Each includes the corner's header and netlist, so the core is the one under test, and none of them is the sweep that the model is compared with.
+
+| Deck | Circuit | Gives |
+|---|---|---|
+| unit.sp | a Q2 unit at 0.235 uA, a Q1 unit at 7.33 nA and a Q6 unit at 1 uA, DC sweep -40 to 125 C, collectors 1.17 V above the substrate | VG0, V0, eta, n0, n1, beta of each density, leakage |
+| resistors.sp | the core with its transistors held off, three passes with the junctions at or near zero bias | R27, tc1 and tc2 of Rc1, Rc2, R1, R2, R3, R0, Rt, Rb |
+| trim.sp | hokan_analog closed at code 32 from a 60 us power-up, then carried to code 33 by a DC sweep of bit 0 | dC32 and the step |
+
+The unit and resistor decks are solved at reltol 1e-7 and the trim deck at 1e-6, because at the macro's 1e-3 the DC temperature sweep of a unit scatters VBE by up to 0.2 mV about a smooth curve. We hold every junction near zero bias in the resistor deck, because gmin across 192 units otherwise reads as a 0.1 % resistor error, which is 0.4 mV at VB.
+
+## Parameters at tt
+
+Run: `signoff sim signoff/hokan.toml model --corner tt --samples 0 -j 1`, calibrated code 32.
+
+| Parameter | Value |
+|---|---|
+| VG0, V0.n0, eta | 1.0375 V, 0.6270 V, 2.240 |
+| n0, n1 | 1.0234, 171 ppm/K |
+| beta_inf and dEG of Q1, Q2, Q6 units | 165.7 and -16.0 meV, 102.3 and -46.4 meV, 86.7 and -57.7 meV |
+| leakage floor, at 125 C, EA | 11.7 pA, 81.4 pA, 1.18 eV |
+| Rc1, Rc2 | 168.9 and 21.11 kohm |
+| R1, R2, R3, R0 | 65.01 kohm, 1354.6 ohm, 31.15 kohm, 84.91 ohm |
+| Rt, Rb | 18.47 and 100.29 kohm |
+| rppd tc1, tc2 (string units) | 112 ppm/K, 0.38 ppm/K2 |
+| R0 tc1 | 78 ppm/K |
+| dC32, step | -0.027 mV, 0.352 mV |
+| offset gain dVREF/d(dC) | -2.59 |
+
+The VBE fit misses by at most 1.7 uV, n(T) by 7e-5, and the resistor fits by 20 ppm.
+
+## Agreement
+
+The model's VREF differs from the transistors' by at most 0.374 mV (vref_err_mv), at 125 C, against the 1 mV of the specification's row. The model's box TC is 8.45 ppm/C, where the transistors give 7.47 ppm/C. From -40 to 20 C the model is 0.1 to 0.25 mV high, from 50 to 115 C it is 0.05 to 0.14 mV low, and the difference grows to 0.37 mV at 125 C.
+
+- The model holds dC at its 27 C value. In a separate DC sweep of the closed loop, dC fell from -0.008 mV at -33 C to -0.072 mV at 117 C. Through the offset gain this accounts for about 0.05 mV of the cold difference and 0.12 mV of the hot one.
+- The rest of the cold difference, about 0.2 mV, is not traced yet. The VBE and resistor fits miss by far less.
+- At 125 C the Q6 term is 4.75 mV and depends on beta6, whose Arrhenius fit misses the unit's beta by up to 4 %.
+
+The model's Q6 term at 125 C is 4.75 mV at 59 uA of Q6 collector current. With the comparison of the tc bench (Q6's bases held at its emitter) the transistors lose 5.09 mV at 125 C.
+
+## Curvature window
+
+Scaling the model's Q6 term and taking the box TC of its VREF at tt gives:
+
+| Q6 term at 125 C (mV) | 0 | 2.4 | 3.3 | 3.8 | 4.75 | 5.7 | 6.7 | 7.6 |
+|---|---|---|---|---|---|---|---|---|
+| Box TC (ppm/C, model) | 24.7 | 13.9 | 9.8 | 7.9 | 8.5 | 10.2 | 13.6 | 18.2 |
+
+The row model_q6_term therefore holds the term from 3.5 to 6.0 mV. The window of 1 to 3 mV that the architecture's Curvature section gives was set before the leakage rise of the Q1 array was found, and in the model it would leave 12 to 20 ppm/C at typical.
+
+## Planted fault
+
+fault_circuit_model splits the emitter string as 2 units of R2 and 22 of R3, instead of 1 and 23, in the table of `scripts/gen_core_array.py` that types out the resistor rows and drives the layout. The PTAT share is unchanged, but the foot node X ends 4 % lower. The model then gives a Q6 term of 2.63 mV at 125 C, outside the window, and still agrees with the transistors within 0.47 mV.
+
+## Records
+
+`make model-records` writes `doc/records/model.md` from the model: the VREF spread after calibration over many draws, the offset and quantisation over every code, and the noise spectrum of the noise bench at tt.
