@@ -11,12 +11,11 @@ from datetime import date
 from pathlib import Path
 
 from hokan import model, records, tcbench
-from hokan.bench import deck_text, settle_deck
+from hokan.bench import deck_text
 from hokan.measure import MeasureError, beta_fit, box_tc_ppm, read_table
 from hokan.spice import ROOT, environment, final_voltages, nodesets, run, sar_model, value, with_options
 
 DECKS = ROOT / "benches/model"
-SETTLE_US = 60
 UNIT_COLUMNS = ["vbe2", "vbe1", "vbe6", "ic2", "ic1", "ic6", "ib2", "ib1", "ib6", "leak"]
 TABLES = {"string.txt": ["r1", "r2", "r3", "r0"], "loads.txt": ["rc1", "rc2"], "divider.txt": ["rt", "rb"]}
 SWEEP = (-40, 125)
@@ -29,12 +28,15 @@ def simulate(deck, header, netlist, sar):
 
 
 def simulate_trim(header, netlist, sar):
-    """The trim deck from the state at the end of a power-up, since the macro's operating
-    point does not converge from scratch."""
+    """The trim deck from the tc bench's calibrated state, since the macro's operating point
+    does not converge from scratch."""
     text = deck_text(DECKS / "trim.sp", header, netlist, sar)
-    run(settle_deck(text, SETTLE_US), "trim_settle")
-    Path("trim_settle.inc").write_text(nodesets(final_voltages("settle.raw")))
-    run(with_options(text, f'.include "{Path("trim_settle.inc").resolve()}"'), "trim")
+    calibrated = final_voltages("calibrate.raw")
+    levels = {"xa." + name[len("xanalog."):]: level for name, level in calibrated.items()
+              if name.startswith("xanalog.")}
+    levels["vref"] = calibrated["vref"]
+    Path("trim_start.inc").write_text(nodesets(levels))
+    run(with_options(text, f'.include "{Path("trim_start.inc").resolve()}"'), "trim")
 
 
 # FITS
@@ -311,13 +313,13 @@ def main(argv):
     header, netlist, _ = environment()
     sar = sar_model()
 
+    # TRANSISTORS
+    code, temps, vrefs = transistor_sweep()
+
     # BLOCKS
     simulate("unit.sp", header, netlist, sar)
     simulate("resistors.sp", header, netlist, sar)
     simulate_trim(header, netlist, sar)
-
-    # TRANSISTORS
-    code, temps, vrefs = transistor_sweep()
 
     # MODEL
     macro, misfits = fitted_macro(code)

@@ -109,3 +109,7 @@ Once the noise bench wrote its spectrum to a table, it stopped at tt with "no su
 ## Every sampling capacitor gave the same figures
 
 The first `make sampling` gave identical figures at 0.5, 1 and 2 pF. The deck set `.param csample=1p` after the header of the run, so it overrode the value of each run. The deck now takes csample from the run only.
+
+## CI over its CPU budget
+
+With the model bench and its planted fault added, the whole `.ci/run` took 200.2 minutes of CPU on 8 cores (commit 67b30f6), against 200 allowed. Two cuts followed. The model bench's trim deck now starts its operating point from the tc bench's calibrated state instead of a 60 us power-up of its own, which took the bench from 224 to 168 s of CPU at tt with every printed figure unchanged. The truncation-error factor of the transient runs (xtrtol) went from 7 to 10. In single runs (working tree, scratch copies) the cal bench at tt went from 77 to 60 s and from 5289 to 4178 time points, and a power-up at ff_hot from 4798 to 3876 time points. The offset stayed at 0.027 mV at tt and moved from 0.002 to 0.003 mV at ss_cold, the hand-back glitch moved by at most 0.003 mV, and the power-up figures at ff_hot did not change in their fourth digit. At 15 the cal bench at tt took 42 s with its glitch 0.006 mV off, but we kept the smaller step from the usual value.

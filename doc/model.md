@@ -26,7 +26,7 @@ The decks are in `benches/model/`. Each includes the corner's header and netlist
 |---|---|---|
 | unit.sp | a Q2 unit at 0.235 uA, a Q1 unit at 7.33 nA and a Q6 unit at 1 uA, DC sweep -40 to 125 C, collectors 1.17 V above the substrate | VG0, V0, eta, n0, n1, beta of each density, leakage |
 | resistors.sp | the core with its transistors held off, three passes with the junctions at or near zero bias | R27, tc1 and tc2 of Rc1, Rc2, R1, R2, R3, R0, Rt, Rb |
-| trim.sp | hokan_analog closed at code 32 from a 60 us power-up, then carried to code 33 by a DC sweep of bit 0 | dC32 and the step |
+| trim.sp | hokan_analog closed at code 32, its operating point started from the tc bench's calibrated state, then carried to code 33 by a DC sweep of bit 0 | dC32 and the step |
 
 The unit and resistor decks are solved at reltol 1e-7 and the trim deck at 1e-6, because at the macro's 1e-3 the DC temperature sweep of a unit scatters VBE by up to 0.2 mV about a smooth curve. We hold every junction near zero bias in the resistor deck, because gmin across 192 units otherwise reads as a 0.1 % resistor error, which is 0.4 mV at VB.
 
