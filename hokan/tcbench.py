@@ -38,7 +38,7 @@ XRSTBUF RST_N RSTIN VDDD 0 sg13g2_buf_1
 XSAR VDDD 0 CLK RST_N POKL CMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET LATCH_EN LCLK DONE sar_logic
 CLOAD VREF 0 10p
 .control
-set xtrtol=10
+set xtrtol=7
 save all
 stop when v(done) > 0.54
 tran 100n 90u

@@ -110,7 +110,7 @@ Calibrated VREF of the 30 mismatch samples at tt about their mean (powerup bench
 
 ![Power-up](powerup_tt.png)
 
-Power-up from a 10 us ramp at tt with calibration (powerup bench, run A). The dips during the six trials are the preset and release of the OTA output with the follower gate held.
+Power-up from a 10 us ramp at tt with calibration (powerup bench, run A). While the follower gate is held for the trim, VREF moves by up to 8 mV, and it is back within 1 mV of its final value when DONE rises.
 
 ![PSRR](psrr.png)
 

@@ -112,4 +112,12 @@ The first `make sampling` gave identical figures at 0.5, 1 and 2 pF. The deck se
 
 ## CI over its CPU budget
 
-With the model bench and its planted fault added, the whole `.ci/run` took 200.2 minutes of CPU on 8 cores (commit 67b30f6), against 200 allowed. Two cuts followed. The model bench's trim deck now starts its operating point from the tc bench's calibrated state instead of a 60 us power-up of its own, which took the bench from 224 to 168 s of CPU at tt with every printed figure unchanged. The truncation-error factor of the transient runs (xtrtol) went from 7 to 10. In single runs (working tree, scratch copies) the cal bench at tt went from 77 to 60 s and from 5289 to 4178 time points, and a power-up at ff_hot from 4798 to 3876 time points. The offset stayed at 0.027 mV at tt and moved from 0.002 to 0.003 mV at ss_cold, the hand-back glitch moved by at most 0.003 mV, and the power-up figures at ff_hot did not change in their fourth digit. At 15 the cal bench at tt took 42 s with its glitch 0.006 mV off, but we kept the smaller step from the usual value.
+With the model bench and its planted fault added, the whole `.ci/run` took 200.2 minutes of CPU on 8 cores (commit 67b30f6), against 200 allowed. Two cuts were kept:
+
+- The model bench's trim deck starts its operating point from the tc bench's calibrated state instead of a 60 us power-up of its own. The bench went from 224 to 168 s of CPU at tt with every printed figure unchanged.
+- The psrr, loop and noise benches start their operating point from a 40 us power-up instead of 60 us. loop and psrr at ss_cold and loop at ff_hot printed the same figures as before. The step bench keeps 60 us, because at ss_cold its operating point failed in every tolerance from 40 us.
+
+Two others were tried and dropped:
+
+- A tc calibration with VDD already at its level, as in the cal bench, saved only 8 s of the 103 s at tt, while the model bench's trim deck then took 68 s instead of 11 s to converge from that state.
+- The truncation-error factor of the transient runs (xtrtol) was raised from 7 to 10 in one whole run (commit ae3bfd0). A single calibration at tt took a fifth fewer time points with the same offset, but 12 of the 30 power-ups at tt were repeated instead of 2 (the one we opened for a reversed latch decision), and the repeats run at reltol 1e-4. That whole run took 203.6 minutes of CPU, so the factor went back to 7.

@@ -105,6 +105,6 @@ We checked the RTL alone in Icarus with an edge-by-edge reference of all outputs
 
 - Every deck must hold RST_N low at time zero. The RTL has no initial blocks, so without a reset the state stays X and the dac_bridge drives its 0.6 V unknown level. We saw exactly this when RST_N started high.
 - A latch clock of CLK AND latch_en carried a short pulse at every e0 edge after a compare, because latch_en falls one clock-to-output delay after CLK rises (3.4 ns in the co-simulation), and that pulse once flipped the SR latch while the SAR sampled it (doc/failures.md). The gate is now !CLK AND latch_en: the latch evaluates on the falling edge in the middle of the compare cycle, and latch_en changes only while CLK is high, when the gate's output is low anyway.
-- XSPICE lowers trtol to 1 when A devices are present, which made the cell bench about three times slower. `set xtrtol=7` before `run` restored the normal value and left every result unchanged. The macro's benches now use 10 (see the note on CI time in doc/failures.md).
+- XSPICE lowers trtol to 1 when A devices are present, which made the cell bench about three times slower. `set xtrtol=7` before `run` restores the normal value and left every result unchanged.
 - Icarus 13 evaluates `$isunknown` of a concatenation as true inside a condition even when every bit is known. Our testbench counts unknown outputs with `^{...} === 1'bx` instead.
 - Verilator's lint warns that the port name `short` is a C++ keyword (SYMRSVDWORD). The wrapper keeps it off the co-simulation interface.
