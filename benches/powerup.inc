@@ -28,15 +28,16 @@ save v(vddsrc) v(vref) v(done) v(xdut.hold) v(xdut.xanalog.gate) i(vvdd)
 + v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(xdut.xanalog.e1) v(xdut.xanalog.e2)
 + v(xdut.xanalog.q6e) v(xdut.xanalog.q6c)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.lclk) v(xdut.cmp)
-* The run ends 12 us after DONE rises. In the closing CI run of the rebuilt core, which
-* ran to 90 us, VREF was within 1 mV of its last value from DONE on at every corner,
-* and the supply current is averaged over the last 10 us. tstop only bounds a run in which DONE never rises, which then fails for
-* want of its crossing.
+* The run ends 8 us after DONE rises. In the closing CI runs of the rebuilt core VREF
+* was within 1 mV of its last value from DONE on at every corner (at most 0.5 us later
+* at ff_hot), and the supply current is averaged over the last 6 us, six clock cycles.
+* tstop only bounds a run in which DONE never rises, which then fails for want of its
+* crossing.
 stop when v(done) > 0.54
 run
 let done_time = time[length(time) - 1]
 delete all
-let end_time = done_time + 12u
+let end_time = done_time + 8u
 stop when time > $&end_time
 resume
 let vce1 = v(xdut.xanalog.c1) - v(xdut.xanalog.e1)

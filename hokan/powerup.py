@@ -5,7 +5,7 @@ from hokan.measure import MeasureError, crossing, glitch, overshoot, read_table,
 
 COLUMNS = ["vddsrc", "vref", "done", "hold", "gate", "idd", "vce1", "vce2", "vce6",
            "code0", "code1", "code2", "code3", "code4", "code5"]
-IDD_WINDOW = 10e-6  # averaged over the last 10 us, after calibration
+IDD_WINDOW = 6e-6  # averaged over the last 6 us, after calibration
 
 
 def figures(times, columns, vddd):

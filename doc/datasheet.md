@@ -75,12 +75,12 @@ Unless a line says otherwise, every figure is from one whole `.ci/run` on a clea
 | Model against transistors | VREF, -40 to 125 C at tt | | 0.374 | | mV | run E |
 
 - Run A: `.ci/run` on a clean clone of 6dd2435 with an empty HOME, `signoff run` on `signoff/core.toml`, `signoff/crossings.toml` and `signoff/hokan.toml`.
-- Record B: `make tc-mismatch`, "Temperature coefficient over mismatch" in `doc/records/tc_mismatch.md`, extracted core.
+- Record B: `make tc-mismatch`, "Temperature coefficient over mismatch" in `doc/records/tc_mismatch.md`, commit 89bfcfa, extracted core.
 - Record C: `make model-records`, "Model of the macro" in `doc/records/model.md`.
 - Run D: `signoff sim signoff/hokan.toml noise --corner tt --samples 0` on the tree after 94fed00 with the noise bench's table fixed. The circuit is that of run A.
 - Run E: `signoff sim signoff/hokan.toml model --corner tt --samples 0`, same tree as run D.
 
-The residual offset over mismatch is the calibration-only bench (cal), and the VREF spread is the whole power-up (powerup). The spread is judged about the sample mean. The kit draws the mismatch of its resistors with a mean of one sigma, so the mean of the samples sits a little above the typical corner.
+The residual offset over mismatch is the calibration-only bench (cal), and the VREF spread is the whole power-up (powerup). The spread is judged about the sample mean.
 
 ### By corner
 
@@ -143,7 +143,7 @@ During the first part of a fast ramp the loop starts untrimmed, and VREF oversho
 
 ## Driving a sampling load
 
-VREF comes from an NMOS source follower that sources current well and sinks only its bias. A capacitor that is charged from VREF and emptied to ground once every cycle therefore pulls VREF down by charge sharing and then lifts its mean, because the follower recovers faster upward. `make sampling` measures this with a capacitor that is charged from VREF for 400 ns and emptied for 400 ns of every 1 us cycle (record "VREF under a sampling load", `doc/records/sampling.md`, extracted core, code 32):
+VREF comes from an NMOS source follower that sources current well and sinks only its bias. A capacitor that is charged from VREF and emptied to ground once every cycle pulls VREF down by charge sharing when its switch closes, after which VREF recovers past its quiet level and stays above it until the next sample. `make sampling` measures this with a capacitor that is charged from VREF for 400 ns and emptied for 400 ns of every 1 us cycle (record "VREF under a sampling load", `doc/records/sampling.md`, extracted core, code 32):
 
 | csample | dip when the switch closes (mV) | VREF at the end of the charge phase (mV) | VREF just before the next sample (mV) |
 |---|---|---|---|

@@ -112,10 +112,11 @@ The first `make sampling` gave identical figures at 0.5, 1 and 2 pF. The deck se
 
 ## CI over its CPU budget
 
-With the model bench and its planted fault added, the whole `.ci/run` took 200.2 minutes of CPU on 8 cores (commit 67b30f6), against 200 allowed. Two cuts were kept:
+With the model bench and its planted fault added, the whole `.ci/run` took 200.2 minutes of CPU on 8 cores (commit 67b30f6), against 200 allowed. With the first two cuts below, a later whole run took 208.7 minutes (commit 5e0ccd9), and the same benches with the same number of repeated runs took up to 8 % longer in it (the cal bench over mismatch 55.2 minutes against 50.9). Three cuts were kept:
 
 - The model bench's trim deck starts its operating point from the tc bench's calibrated state instead of a 60 us power-up of its own. The bench went from 224 to 168 s of CPU at tt with every printed figure unchanged.
 - The psrr, loop and noise benches start their operating point from a 40 us power-up instead of 60 us. loop and psrr at ss_cold and loop at ff_hot printed the same figures as before. The step bench keeps 60 us, because at ss_cold its operating point failed in every tolerance from 40 us.
+- After that run, the power-up ends 8 us after DONE instead of 12 us and averages the supply current over the last 6 us. The figures of a power-up at tt did not change in their fourth digit.
 
 Two others were tried and dropped:
 
