@@ -23,25 +23,31 @@ module sar (
   // request for more code. Change it only together with that chain.
   localparam logic KEEP_LEVEL = 1'b1;
 
-  typedef enum logic [3:0] {
-    IDLE,
-    SETTLE,
-    ENTRY_HOLD,
-    ENTRY_SHORT,
-    TRIAL,
-    AMPLIFY,
-    COMPARE,
-    HANDBACK,
-    CALIBRATED
-  } state_t;
+  // STATE ENCODING
+  // Every control is a bit of the state register, so each one comes straight
+  // from a flip-flop and no state can hold a wrong combination. The low bit
+  // only tells apart the states whose controls are equal. The other 55 codes
+  // are illegal and lead to IDLE at the next edge.
+  //                                   done latch_en preset short hold, low bit
+  localparam logic [5:0] IDLE        = 6'b0_0_0_0_0_0;
+  localparam logic [5:0] SETTLE      = 6'b0_0_0_0_0_1;
+  localparam logic [5:0] ENTRY_HOLD  = 6'b0_0_0_0_1_0;
+  localparam logic [5:0] ENTRY_SHORT = 6'b0_0_1_1_1_0;
+  localparam logic [5:0] TRIAL       = 6'b0_0_1_1_1_1;
+  localparam logic [5:0] AMPLIFY     = 6'b0_0_0_1_1_0;
+  localparam logic [5:0] COMPARE     = 6'b0_1_0_1_1_0;
+  localparam logic [5:0] HANDBACK    = 6'b0_0_1_0_1_0;
+  localparam logic [5:0] CALIBRATED  = 6'b1_0_0_0_0_0;
 
-  state_t     state;
+  logic [5:0] state;
   logic [3:0] count;
   logic [2:0] bit_index;
   logic       pok_meta;
   logic       pok_sync;
   logic       keep;
   logic       abort;
+
+  assign {done, latch_en, preset, short, hold} = state[5:1];
 
   // POK SYNCHRONISER
   always_ff @(posedge clk or negedge rst_n) begin
@@ -68,39 +74,31 @@ module sar (
       count     <= '0;
       bit_index <= 3'd5;
       code      <= CODE_MID;
-      hold      <= 1'b0;
-      short     <= 1'b0;
-      preset    <= 1'b0;
-      latch_en  <= 1'b0;
-      done      <= 1'b0;
     end else if (abort) begin
       state     <= IDLE;
       count     <= '0;
       bit_index <= 3'd5;
       code      <= CODE_MID;
-      hold      <= 1'b0;
-      short     <= 1'b0;
-      preset    <= 1'b0;
-      latch_en  <= 1'b0;
     end else begin
       case (state)
-        IDLE:
+        // The counters and code are set again here because a supply dip can
+        // corrupt them while the state stays idle.
+        IDLE: begin
+          count     <= '0;
+          bit_index <= 3'd5;
+          code      <= CODE_MID;
           if (pok_sync)
             state <= SETTLE;
+        end
 
         SETTLE: begin
           count <= count + 4'd1;
-          if (count == SETTLE_LAST) begin
+          if (count == SETTLE_LAST)
             state <= ENTRY_HOLD;
-            hold  <= 1'b1;
-          end
         end
 
-        ENTRY_HOLD: begin
-          state  <= ENTRY_SHORT;
-          short  <= 1'b1;
-          preset <= 1'b1;
-        end
+        ENTRY_HOLD:
+          state <= ENTRY_SHORT;
 
         ENTRY_SHORT: begin
           state     <= TRIAL;
@@ -108,23 +106,16 @@ module sar (
           code      <= CODE_MID;
         end
 
-        TRIAL: begin
-          state  <= AMPLIFY;
-          preset <= 1'b0;
-        end
+        TRIAL:
+          state <= AMPLIFY;
 
-        AMPLIFY: begin
-          state    <= COMPARE;
-          latch_en <= 1'b1;
-        end
+        AMPLIFY:
+          state <= COMPARE;
 
         COMPARE: begin
-          latch_en        <= 1'b0;
-          preset          <= 1'b1;
           code[bit_index] <= keep;
           if (bit_index == 3'd0) begin
             state <= HANDBACK;
-            short <= 1'b0;
           end else begin
             state                  <= TRIAL;
             bit_index              <= bit_index - 3'd1;
@@ -132,14 +123,17 @@ module sar (
           end
         end
 
-        HANDBACK: begin
-          state  <= CALIBRATED;
-          preset <= 1'b0;
-          hold   <= 1'b0;
-          done   <= 1'b1;
-        end
+        HANDBACK:
+          state <= CALIBRATED;
 
-        default: ;
+        CALIBRATED: ;
+
+        default: begin
+          state     <= IDLE;
+          count     <= '0;
+          bit_index <= 3'd5;
+          code      <= CODE_MID;
+        end
       endcase
     end
   end

@@ -103,6 +103,7 @@ module sar_tb;
   logic pok_sync;
   int   phase;
   int   expected_code;
+  logic realign;  // the next edge returns the SAR to idle
 
   always @(posedge clk or negedge rst_n) begin
     logic previous;
@@ -114,7 +115,10 @@ module sar_tb;
       previous = pok_sync;
       pok_sync = pok_meta;
       pok_meta = pok;
-      if (phase == DONE_EDGE)
+      if (realign) begin
+        phase   = 0;
+        realign = 1'b0;
+      end else if (phase == DONE_EDGE)
         phase = DONE_EDGE;
       else if (!previous)
         phase = 0;
@@ -281,8 +285,88 @@ module sar_tb;
     clock_run = 1'b1;
   endtask
 
+  // STATE CORRUPTION
+  // A supply dip without reset can leave any value in the state register. The
+  // value is written into the register between two edges, and the SAR must be
+  // idle with the loop closed after the next rising edge. The outputs are not
+  // checked until then, since a latch clock pulse or an open loop is allowed
+  // for that one cycle.
+  localparam logic [5:0] IDLE = 6'b000000;
+
+  function automatic logic named(input logic [5:0] value);
+    case (value)
+      6'b000000,  // IDLE
+      6'b000001,  // SETTLE
+      6'b000010,  // ENTRY_HOLD
+      6'b001110,  // ENTRY_SHORT
+      6'b001111,  // TRIAL
+      6'b000110,  // AMPLIFY
+      6'b010110,  // COMPARE
+      6'b001010,  // HANDBACK
+      6'b100000:  // CALIBRATED
+        return 1'b1;
+      default:
+        return 1'b0;
+    endcase
+  endfunction
+
+  task automatic corrupt(input logic [5:0] value, input int offset);
+    checking = 1'b0;
+    dut.state = value;
+    #1;
+    if (dut.state !== value)
+      fail($sformatf("state register reads %b after writing %b", dut.state, value));
+    offset_uv     = offset;
+    expected_code = predict(offset);
+    realign       = 1'b1;
+    @(posedge clk);
+    #2;
+    if ({code, hold, short, preset, latch_en, lclk, done} !== {6'd32, 6'b000000})
+      fail($sformatf("not idle one edge after state %b: code %0d hold %b short %b preset %b latch_en %b lclk %b done %b",
+                     value, code, hold, short, preset, latch_en, lclk, done));
+    checking = 1'b1;
+  endtask
+
+  // A named state with corrupted counters runs on to CALIBRATED, whose code
+  // only RST_N can renew.
+  localparam int RUN_OUT_LIMIT = 37;  // edges from a corrupted SETTLE to CALIBRATED
+
+  task automatic run_out(input string name, input logic [5:0] value, input logic [3:0] count,
+                         input logic [2:0] index);
+    int edge_count;
+    start(name, random_offset());
+    wait_phase(3);
+    #(PERIOD / 4);
+    checking      = 1'b0;
+    dut.state     = value;
+    dut.count     = count;
+    dut.bit_index = index;
+    edge_count    = 0;
+    while (done !== 1'b1 && edge_count < RUN_OUT_LIMIT) begin
+      @(posedge clk);
+      #2;
+      edge_count++;
+    end
+    if ({done, hold, short, preset, latch_en} !== 5'b10000)
+      fail($sformatf("not calibrated %0d edges after state %b: hold %b short %b preset %b latch_en %b done %b",
+                     edge_count, value, hold, short, preset, latch_en, done));
+    edges(10);
+    #2;
+    if ({done, hold, short, preset, latch_en} !== 5'b10000)
+      fail("left CALIBRATED without RST_N");
+
+    start({name, ", then reset"}, random_offset());
+    checking = 1'b1;
+    finish_case();
+  endtask
+
+  function automatic int random_offset;
+    return $unsigned($random(seed)) % (64 * STEP_UV);
+  endfunction
+
   // CASES
   int at_phase [7] = '{5, 13, 14, 17, 20, 27, 31};
+  int illegal;
 
   initial begin
     failures   = 0;
@@ -293,6 +377,7 @@ module sar_tb;
     rst_n      = 1'b0;
     pok        = 1'b0;
     offset_uv  = 0;
+    realign    = 1'b0;
     #(PERIOD * 3);
     checking = 1'b1;
 
@@ -366,6 +451,56 @@ module sar_tb;
     compare("lclk before the stop", lclk, 1);
     stop_clock(9000);
     finish_case();
+
+    // every illegal state code with POK high, at every phase up to DONE
+    illegal = 0;
+    for (int value = 0; value < 64; value++)
+      if (!named(6'(value))) begin
+        start($sformatf("state %b with POK high", 6'(value)), random_offset());
+        wait_phase(1 + (illegal * 13) % DONE_EDGE);
+        #(PERIOD / 4);
+        corrupt(6'(value), random_offset());
+        finish_case();
+        illegal++;
+      end
+    if (illegal != 55)
+      fail($sformatf("%0d illegal state codes, expected 55", illegal));
+
+    // every illegal state code after DONE, POK low, then a new calibration
+    for (int value = 0; value < 64; value++)
+      if (!named(6'(value))) begin
+        start($sformatf("state %b with POK low", 6'(value)), random_offset());
+        wait_phase(DONE_EDGE);
+        pok = 1'b0;
+        edges(3);
+        to_low_half();
+        corrupt(6'(value), random_offset());
+        edges(2);
+        #(PERIOD / 4);
+        pok = 1'b1;
+        finish_case();
+      end
+
+    // idle with the counters and the code corrupted
+    for (int trial = 0; trial < 4; trial++) begin
+      start($sformatf("idle with corrupted counters %0d", trial), random_offset());
+      pok = 1'b0;
+      to_low_half();
+      checking      = 1'b0;
+      dut.count     = 4'(15 - 5 * trial);
+      dut.bit_index = 3'(7 - trial);
+      dut.code      = 6'($random(seed));
+      corrupt(IDLE, random_offset());
+      #(PERIOD / 4);
+      pok = 1'b1;
+      finish_case();
+    end
+
+    // named states with corrupted counters, each followed by a reset
+    run_out("SETTLE with count 12", 6'b000001, 4'd12, 3'd5);
+    run_out("COMPARE with bit index 7", 6'b010110, 4'd12, 3'd7);
+    run_out("TRIAL with bit index 6", 6'b001111, 4'd12, 3'd6);
+    run_out("CALIBRATED early", 6'b100000, 4'd3, 3'd5);
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

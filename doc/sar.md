@@ -26,6 +26,34 @@ Two cases are not fixed by the architecture, and we chose as follows:
 - A loss of the synchronised POK at any time before DONE (settling wait, entry, steps or the first hand-back edge) returns the machine to idle with code 32 and hold, short and preset low. It restarts when POK comes back.
 - No reset synchroniser is used on RST_N. After release every flip-flop either stays in its reset state or samples POK, so recovery timing on RST_N cannot corrupt the state.
 
+## State encoding and recovery
+
+The controls hold, short, preset, latch_en and done are bits of the 6-bit state register, so each comes straight from a flip-flop and every state carries exactly its own combination. The lowest bit only separates IDLE from SETTLE and ENTRY_SHORT from TRIAL, whose controls are equal.
+
+| State | Encoding | Controls high |
+|---|---|---|
+| IDLE | 000000 | none |
+| SETTLE | 000001 | none |
+| ENTRY_HOLD | 000010 | hold |
+| ENTRY_SHORT | 001110 | hold, short, preset |
+| TRIAL | 001111 | hold, short, preset |
+| AMPLIFY | 000110 | hold, short |
+| COMPARE | 010110 | hold, short, latch_en |
+| HANDBACK | 001010 | hold, preset |
+| CALIBRATED | 100000 | done |
+
+The bits are read from the top as done, latch_en, preset, short, hold and the low bit. The other 55 codes are illegal. A dip of VDDD without RST_N can leave any value in the registers, and we recover as follows:
+
+- An illegal code goes to IDLE at the next rising edge, with code 32 and every control low. Until that edge its controls can be any combination, and a latch_en bit can give one lclk pulse, which is harmless because cmp is sampled only in COMPARE. With POK high the SAR then calibrates afresh and DONE rises 34 edges after the recovery edge.
+- IDLE sets code, count and bit index again at every edge, so a corrupted code does not outlast one cycle in idle.
+- A named state with a corrupted count, bit index or code runs on through the sequence while POK is high. It reaches CALIBRATED within 37 edges (the worst case is SETTLE with count 12), so the loop is closed again by then, but the final code can be wrong. With POK low the abort returns every state but CALIBRATED to idle.
+- CALIBRATED keeps whatever code it holds, and a corrupted state that lands on it raises DONE with that code.
+- DONE can fall after a dip and rise again when the new calibration ends, so logic that reads DONE must not assume it stays high.
+
+RST_N is therefore still required after any loss of VDDD. The recovery guarantees only that no illegal combination of controls lasts beyond one clock cycle and that the loop is closed again within 37 cycles. It cannot tell a corrupted code from a good one.
+
+The state is a plain vector with named codes rather than an enum, so that the testbench can write an illegal code into it. Yosys does not recode it as an FSM because its bits drive ports, so the encoding and the default branch survive synthesis.
+
 ## Latch clock
 
 The comparator latch is clocked by lclk, which is !CLK AND latch_en. It is made in the logic by `sar_clock_gate`, so it is synthesised and timed with the rest of the SAR. The gate is the kit's lgcp arrangement on the inverted clock: a latch that is transparent while CLK is high catches latch_en, and its output is ANDed with !CLK. The latch therefore evaluates on the falling CLK edge in the middle of the compare cycle, 1.5 cycles after the preset is released, and lclk falls at the rising edge where the SAR samples cmp. latch_en changes only just after a rising edge, while CLK is high and the gate's output is low, so every lclk pulse spans a whole low half of CLK.
@@ -98,6 +126,11 @@ We checked the RTL alone in Icarus with an edge-by-edge reference of all outputs
 | LATCH_EN pulses | exactly 6 |
 | POK glitch of 2 us after DONE | code, DONE, hold, preset unchanged |
 | POK lost while settling or stepping, reset while stepping (RTL) | back to idle, then a normal calibration |
+| each of the 55 illegal state codes, written with POK high at every phase from the first settling edge to DONE (RTL) | idle at the next edge, then a normal calibration to a new target |
+| the same codes written after DONE with POK low (RTL) | idle at the next edge, then a normal calibration once POK is back |
+| idle with count, bit index and code corrupted (RTL) | code 32 at the next edge, then a normal calibration |
+| SETTLE with count 12, COMPARE with bit index 7, TRIAL with bit index 6, CALIBRATED early (RTL) | CALIBRATED within 37 edges and held there, then a normal calibration after RST_N |
+| testbench figures (`bash benches/sar/run.sh`) | failures 0, cases 202, unknown outputs after reset 0 |
 | cell at VDDD 1.08 and 1.32 V, target 45 | code 45, same DONE edge |
 | 60 us transient of the cell bench | about 3.5 s on one thread |
 
