@@ -1,7 +1,7 @@
 """Figures of the power-up bench: python3 -m hokan.powerup TABLE VDDD."""
 import sys
 
-from hokan.measure import MeasureError, crossing, glitch, overshoot, read_table, ready_time
+from hokan.measure import MeasureError, _checked, crossing, glitch, overshoot, read_table, ready_time
 
 COLUMNS = ["vddsrc", "vref", "done", "hold", "gate", "idd", "vce1", "vce2", "vce6",
            "code0", "code1", "code2", "code3", "code4", "code5"]
@@ -9,7 +9,9 @@ IDD_WINDOW = 6e-6  # averaged over the last 6 us, after calibration
 
 
 def figures(times, columns, vddd):
-    wave = dict(zip(COLUMNS, columns))
+    if len(columns) != len(COLUMNS):
+        raise MeasureError(f"{len(columns)} columns, {len(COLUMNS)} expected")
+    wave = {name: _checked(times, column)[1] for name, column in zip(COLUMNS, columns)}
     half = vddd / 2
     done_at = crossing(times, wave["done"], half)
     hold_at = crossing(times, wave["hold"], half)

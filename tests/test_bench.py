@@ -2,9 +2,10 @@ from pathlib import Path
 
 import pytest
 
+from hokan import modelbench, powerup
 from hokan.bench import settle_deck
 from hokan.measure import MeasureError
-from hokan.spice import figures, final_voltages, with_options
+from hokan.spice import ROOT, figures, final_voltages, with_options
 from hokan.tcbench import with_knob
 
 DECK = """title
@@ -79,3 +80,30 @@ def test_knob_refuses_a_netlist_it_does_not_know(tmp_path, monkeypatch, text):
     (tmp_path / "cells.spice").write_text(text)
     with pytest.raises(MeasureError):
         with_knob(tmp_path / "cells.spice")
+
+
+# COLUMN ORDER OF THE TABLES
+# The readers take each table's columns by position, so the decks that write them must
+# list the vectors in the readers' order.
+
+def written(deck, table):
+    for line in (ROOT / deck).read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["wrdata", table]:
+            return [word.removeprefix("v(").removesuffix(")").split(".")[-1] for word in words[2:]]
+    raise AssertionError(f"{deck} writes no {table}")
+
+
+def test_powerup_table_order():
+    assert written("benches/powerup.inc", "powerup.txt") == powerup.COLUMNS
+
+
+def test_model_table_order():
+    assert written("benches/model/unit.sp", "unit.txt") == modelbench.UNIT_COLUMNS
+    for table, names in modelbench.TABLES.items():
+        assert written("benches/model/resistors.sp", table) == names
+
+
+def test_beta_table_order():
+    # hokan.betafit reads the collector current first and the base current second
+    assert written("benches/beta.sp", "beta.txt") == ["ic", "ib"]

@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from hokan import betafit
 from hokan.measure import (MeasureError, beta_fit, bow_ppm, box_tc_ppm, crossing, glitch, last_exit,
                            overshoot, read_table, ready_time, reversals)
 
@@ -71,6 +72,40 @@ def test_beta_fit_refuses_garbage():
         beta_fit([27, 27, 27], [100, 100, 100])
     with pytest.raises(MeasureError):
         beta_fit([27, 28], [100, 100])
+
+
+def _beta_table(path, deg=-0.052, rows=None):
+    # beta = 90 exp(-dEG/kT) from a collector current that rises 2 nA/C from 0.33 uA at 27 C
+    temps = range(-40, 126)
+    collector = [0.33e-6 + 2e-9 * (t - 27) for t in temps]
+    base = [ic / (90.0 * math.exp(-deg / (8.617333262e-5 * (t + 273.15)))) for t, ic in zip(temps, collector)]
+    lines = [f"{t:.6e} {ic:.12e} {t:.6e} {ib:.12e}" for t, ic, ib in zip(temps, collector, base)]
+    path.write_text("\n".join(rows(lines) if rows else lines) + "\n")
+    return path
+
+
+def test_betafit_prints_ic_over_ib(tmp_path, capsys):
+    # ib over ic would give 1/90 and +52 meV, and a beta twice as large 180
+    assert betafit.main(["betafit", str(_beta_table(tmp_path / "beta.txt"))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["beta_inf"]) == pytest.approx(90.0, abs=0.005)
+    assert float(printed["deg_mev"]) == pytest.approx(-52.0, abs=0.005)
+    assert printed["deg_sign"] == "-1"
+    # 90 exp(0.052 / 0.025865) at 27 C
+    assert float(printed["beta_27c"]) == pytest.approx(90.0 * math.exp(0.052 / (8.617333262e-5 * 300.15)), abs=0.05)
+    assert float(printed["beta_m40c"]) > float(printed["beta_27c"]) > float(printed["beta_125c"])
+
+
+@pytest.mark.parametrize("rows", [lambda lines: [],
+                                  lambda lines: lines[:50] + [lines[50].rsplit(" ", 1)[0]] + lines[51:],
+                                  lambda lines: [line.rsplit(" ", 2)[0] for line in lines],
+                                  lambda lines: lines[:50] + [lines[50].rsplit(" ", 1)[0] + " 0"] + lines[51:],
+                                  lambda lines: lines[:50] + [lines[50].rsplit(" ", 1)[0] + " nan"] + lines[51:],
+                                  lambda lines: lines[:50] + [lines[50].rsplit(" ", 1)[0] + " -1e-9"] + lines[51:]],
+                         ids=["empty", "field", "column", "zero", "nan", "negative"])
+def test_betafit_refuses_garbled_table(tmp_path, capsys, rows):
+    assert betafit.main(["betafit", str(_beta_table(tmp_path / "beta.txt", rows=rows))]) == 1
+    assert capsys.readouterr().out == ""
 
 
 # READY TIME AND GLITCH

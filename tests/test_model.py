@@ -297,3 +297,142 @@ def test_random_is_not_seeded_by_the_model():
     random.seed(5)
     model.spread_draws([1.0], 0.1, 10, seed=3)
     assert random.random() == before
+
+
+# OFFSET GAIN
+
+def test_offset_gain_of_a_known_plant(monkeypatch):
+    # VREF = 1.2 + 2.5 D + 100 D^2 in the held difference D, whose central difference is
+    # exact: 2.5 + 200 D. At code 40, D = -0.027 + 8 * 0.35 = 2.773 mV, so the gain is 3.0546,
+    # and at code 20, D = -4.227 mV gives 1.6546.
+    def terms(plant, temp_c, code=None):
+        difference = model.held_difference(plant, plant.trim if code is None else code)
+        return {"vref": 1.2 + 2.5 * difference + 100 * difference ** 2}
+    monkeypatch.setattr(model, "vref_terms", terms)
+    plant = macro(offset_mv=-0.027, step_mv=0.35, trim=40)
+    assert model.offset_gain(plant) == pytest.approx(3.0546, rel=1e-6)
+    assert model.offset_gain(plant, code=20) == pytest.approx(1.6546, rel=1e-6)
+
+
+def test_offset_gain_predicts_vref_over_four_codes():
+    # four codes move the held difference by 1.4 mV, and VREF by the gain times that
+    plant = macro()
+    change = model.vref(plant, 27.0, 34) - model.vref(plant, 27.0, 30)
+    assert model.offset_gain(plant) == pytest.approx(change / 1.4e-3, rel=1e-3)
+    assert model.offset_gain(macro(step_mv=0.7)) == pytest.approx(model.offset_gain(plant), rel=1e-3)
+
+
+# UNIT AND RESISTOR FITS OF THE MODEL BENCH
+
+UNIT_ORDER = ["vbe2", "vbe1", "vbe6", "ic2", "ic1", "ic6", "ib2", "ib1", "ib6", "leak"]  # as unit.sp writes
+BETAS = {"1": model.Beta(166.0, -0.016), "2": model.Beta(102.0, -0.046), "6": model.Beta(87.0, -0.058)}
+LEAKAGE = model.Leakage(11.7e-12, 81e-12, 1.18)
+
+
+def write_wrdata(path, temps, columns):
+    path.write_text("".join(" ".join(f"{t:.6e} {column[k]:.12e}" for column in columns) + "\n"
+                            for k, t in enumerate(temps)))
+
+
+def unit_columns(temp):
+    # Q2 at the junction's i0 at 27 C and Q1 at a quarter of it, with unequal tempcos
+    currents = {"2": 0.235e-6 * (1 + 3.3e-3 * (temp - 27)), "1": 0.05875e-6 * (1 + 2.9e-3 * (temp - 27)),
+                "6": 0.2e-6}
+    row = {f"vbe{name}": JUNCTION.vbe(temp, current) for name, current in currents.items()}
+    row.update({f"ic{name}": current for name, current in currents.items()})
+    row.update({f"ib{name}": current / BETAS[name](temp) for name, current in currents.items()})
+    row["leak"] = LEAKAGE(temp)
+    return row
+
+
+def test_unit_fit_known_answers(tmp_path):
+    rows = [unit_columns(t) for t in TEMPS]
+    path = tmp_path / "unit.txt"
+    write_wrdata(path, TEMPS, [[row[name] for row in rows] for name in UNIT_ORDER])
+    junction, betas, leakage, misfits = modelbench.fit_units(path)
+
+    # the junction is Q2's: i0 is its current at 27 C and V0 its VBE there over n0. Q1's
+    # would give 0.05875 uA and a V0 lower by VT.ln(4), 36 mV.
+    assert junction.i0 == pytest.approx(0.235e-6, rel=1e-9)
+    assert junction.v0 == pytest.approx(0.61, abs=1e-7)
+    assert junction.vg0 == pytest.approx(1.04, abs=1e-6)
+    assert junction.eta == pytest.approx(2.24, abs=1e-4)
+    assert junction.n0 == pytest.approx(1.023, abs=1e-9)
+    assert junction.n1 == pytest.approx(171e-6, rel=1e-6)
+
+    for name, truth in BETAS.items():
+        assert betas[name].beta_inf == pytest.approx(truth.beta_inf, rel=1e-6), name
+        assert betas[name].deg_ev == pytest.approx(truth.deg_ev, abs=1e-7), name
+    assert leakage.floor == pytest.approx(LEAKAGE.floor, rel=2e-2)
+    assert leakage.at_125c == pytest.approx(LEAKAGE.at_125c, rel=2e-2)
+    assert misfits["vbe_misfit_uv"] < 1e-3 and misfits["ideality_misfit"] < 1e-9
+
+
+def test_unit_fit_needs_the_whole_span(tmp_path):
+    temps = [t for t in TEMPS if t <= 120]
+    rows = [unit_columns(t) for t in temps]
+    path = tmp_path / "unit.txt"
+    write_wrdata(path, temps, [[row[name] for row in rows] for name in UNIT_ORDER])
+    with pytest.raises(MeasureError):
+        modelbench.fit_units(path)
+
+
+# as resistors.sp writes them, each with its own law
+RESISTOR_TABLES = {"string.txt": ["r1", "r2", "r3", "r0"], "loads.txt": ["rc1", "rc2"],
+                   "divider.txt": ["rt", "rb"]}
+RESISTOR_TRUTH = {
+    "r1": model.Resistor(65.0e3, 112e-6, 0.38e-6), "r2": model.Resistor(1354.6, 118e-6, 0.41e-6),
+    "r3": model.Resistor(31.15e3, 106e-6, 0.35e-6), "r0": model.Resistor(84.9, 78e-6, 0.37e-6),
+    "rc1": model.Resistor(168.9e3, 140e-6, 0.39e-6), "rc2": model.Resistor(21.11e3, 133e-6, 0.43e-6),
+    "rt": model.Resistor(18.47e3, 147e-6, 0.36e-6), "rb": model.Resistor(100.3e3, 126e-6, 0.33e-6),
+}
+
+
+def write_resistor_tables(folder, temps, bumps=None):
+    """Tables of RESISTOR_TRUTH; bumps adds a pattern to named resistors."""
+    bumps = bumps or {}
+    for table, names in RESISTOR_TABLES.items():
+        columns = [[RESISTOR_TRUTH[name](t) + bumps.get(name, [0.0] * len(temps))[k] for k, t in enumerate(temps)]
+                   for name in names]
+        write_wrdata(folder / table, temps, columns)
+
+
+def test_resistor_fit_known_answers(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_resistor_tables(tmp_path, list(range(-40, 126, 5)))
+    resistors, worst = modelbench.fit_resistors()
+    assert sorted(resistors) == sorted(RESISTOR_TRUTH)
+    for name, truth in RESISTOR_TRUTH.items():
+        assert resistors[name].r27 == pytest.approx(truth.r27, rel=1e-9), name
+        assert resistors[name].tc1 == pytest.approx(truth.tc1, rel=1e-6), name
+        assert resistors[name].tc2 == pytest.approx(truth.tc2, rel=1e-5), name
+    assert worst < 1e-12
+
+
+@pytest.mark.parametrize("r2_ppm, rb_ppm", [(30, 12), (10, 40)])
+def test_resistor_fit_reports_the_worst_misfit(tmp_path, monkeypatch, r2_ppm, rb_ppm):
+    # On four points 55 C apart the pattern -1, 3, -3, 1 is orthogonal to every quadratic, so
+    # the fit ignores it and its residual is the pattern itself: 3 eps over R27.
+    monkeypatch.chdir(tmp_path)
+    pattern = [-1, 3, -3, 1]
+
+    def bump(name, ppm):
+        eps = ppm * 1e-6 * RESISTOR_TRUTH[name].r27 / 3
+        return [eps * p for p in pattern]
+    write_resistor_tables(tmp_path, [-40, 15, 70, 125], {"r2": bump("r2", r2_ppm), "rb": bump("rb", rb_ppm)})
+    resistors, worst = modelbench.fit_resistors()
+    assert worst == pytest.approx(1e-6 * max(r2_ppm, rb_ppm), rel=1e-6)
+    assert resistors["r2"].r27 == pytest.approx(1354.6, rel=1e-9)
+
+
+def test_resistor_fit_refuses_a_missing_or_garbled_table(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_resistor_tables(tmp_path, list(range(-40, 126, 5)))
+    (tmp_path / "divider.txt").unlink()
+    with pytest.raises(OSError):
+        modelbench.fit_resistors()
+    write_resistor_tables(tmp_path, list(range(-40, 126, 5)))
+    lines = (tmp_path / "string.txt").read_text().splitlines()
+    (tmp_path / "string.txt").write_text("\n".join(line.rsplit(" ", 2)[0] for line in lines) + "\n")
+    with pytest.raises(MeasureError):
+        modelbench.fit_resistors()
