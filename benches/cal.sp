@@ -51,6 +51,7 @@ let offset_mv = 1000 * abs(residual - reference)
 
 * hand-back glitch
 meas tran vref_final avg v(vref) from=$&window_start to=$&window_end
+let vref_mv = 1000 * vref_final
 meas tran vref_high max v(vref) from=$&done_at to=$&window_end
 meas tran vref_low min v(vref) from=$&done_at to=$&window_end
 let glitch_mv = 1000 * (vref_high - vref_final)
@@ -59,6 +60,6 @@ if vref_final - vref_low gt vref_high - vref_final
 end
 let last = length(v(done)) - 1
 let code = (v(code0)[last] gt 0.54) + 2 * (v(code1)[last] gt 0.54) + 4 * (v(code2)[last] gt 0.54) + 8 * (v(code3)[last] gt 0.54) + 16 * (v(code4)[last] gt 0.54) + 32 * (v(code5)[last] gt 0.54)
-print done_us offset_mv code glitch_mv
+print done_us offset_mv vref_mv code glitch_mv
 .endc
 .end
