@@ -59,12 +59,13 @@ LATCH_TABLE = "latch.txt"
 DECISION_NS = 100  # the latch decides within this time of its clock's rise
 
 
-def run(deck, name, vddd=None):
-    """Run deck as name.sp; return its log and the number of repeats it took. With vddd,
-    the deck writes the latch clock and decision to latch.txt, and a run in which the latch
-    reversed a decision is repeated at the tighter tolerances."""
-    extras = list(RERUNS)
-    for repeat in range(len(RERUNS)):
+def run(deck, name, vddd=None, reruns=RERUNS):
+    """Run deck as name.sp; return its log and the number of repeats it took. A run that the
+    solver stops is repeated with the next of reruns. With vddd, the deck writes the latch
+    clock and decision to latch.txt, and a run in which the latch reversed a decision is
+    repeated at the tighter tolerances."""
+    extras = list(reruns)
+    for repeat in range(len(reruns)):
         path = Path(f"{name}.sp")
         path.write_text(with_options(deck, extras[repeat]))
         done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
@@ -79,7 +80,7 @@ def run(deck, name, vddd=None):
             continue
         if not STALLED.search(log):
             raise MeasureError(f"ngspice failed on {name}.sp (see {name}.log)")
-    raise MeasureError(f"ngspice stopped {name}.sp, or its latch reversed, on every one of {len(RERUNS)} runs")
+    raise MeasureError(f"ngspice stopped {name}.sp, or its latch reversed, on every one of {len(reruns)} runs")
 
 
 def latch_reversals(vddd):

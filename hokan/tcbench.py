@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from hokan.measure import MeasureError, bow_ppm, box_tc_ppm, read_table
-from hokan.spice import (RERUNS, ROOT, STDCELLS, environment, final_voltages, nodesets, run, sar_model,
+from hokan.spice import (ROOT, STDCELLS, environment, final_voltages, nodesets, run, sar_model,
                          value, with_options)
 
 PRINTED = [-40, 0, 27, 75, 100, 125]
@@ -76,11 +76,21 @@ RVDDD VDDDSRC VDDD 10
 {ties}
 CLOAD VREF 0 10p
 {nodesets}
+{dc_options}
 .control
 {control}
 .endc
 .end
 """
+
+# DC TOLERANCE
+# The loop's DC solution carries high-impedance nodes (the Miller capacitor's plate
+# behind RZ) that the Newton iteration leaves up to reltol away from their level. At
+# the transient's reltol of 1e-3 a fresh operating point landed 1 mV above the same
+# state reached by continuation; at 1e-4 and tighter both agree within 1 uV. The DC
+# decks therefore run at reltol 1e-5, and a repeat tightens rather than loosens.
+DC_TOLERANCE = ".option reltol=1e-5 vntol=1e-7"
+DC_ATTEMPTS = ["", ".option reltol=5e-6", ".option reltol=2e-6 vntol=5e-8"]
 
 # The kit draws each device's mismatch in the order in which the netlist instantiates
 # it, so the macro comes first in every deck of one run: the sweeps then simulate the
@@ -130,11 +140,11 @@ def with_knob(netlist):
     return str(path)
 
 
-def sweep(common, name, expected, attempts=RERUNS):
+def sweep(common, name, expected, attempts=DC_ATTEMPTS):
     """VREF at every 1 C from -40 to 125 C, stepping out from 27 C in DC. expected is the
     temperature and VREF of the state that the sweep starts from. A sweep whose DC
     continuation falls to the zero-current state, or whose operating point misses that
-    state, is repeated with the next of attempts (tolerances of hokan.spice.RERUNS)."""
+    state, is repeated with the next of attempts (tighter tolerances)."""
     at, level = expected
     gate = level if at == 27 else 0.0
     tolerance = SAME_STATE_MV * 1e-3 if at == 27 else 10.0
@@ -142,7 +152,8 @@ def sweep(common, name, expected, attempts=RERUNS):
     for extra in attempts:
         for half in ("up", "down"):
             Path(f"{name}_{half}.txt").unlink(missing_ok=True)
-        run(with_options(SWEEP.format(what="temperature swept", control=control, **common), extra), name)
+        run(with_options(SWEEP.format(what="temperature swept", control=control, **common), extra), name,
+            reruns=[""])
         if not Path(f"{name}_up.txt").exists():
             continue
         up_t, (up_v,) = read_table(f"{name}_up.txt", 1)
@@ -160,20 +171,20 @@ def sweep(common, name, expected, attempts=RERUNS):
 def sweep_without_q6(common):
     """The same sweep with Q6's bases held at its emitter. Its operating point at 27 C is
     carried over from the calibrated state by a DC sweep of knob from 0 to 1, because one
-    solved afresh with the bases tied off failed at tt. Even from that state a fresh
-    operating point at ss_cold landed 0.1 V off, so this sweep is tried once."""
-    run(SWEEP.format(what="Q6 turned off at 27 C", control=HOLD_OFF, **common), "hold_off")
+    solved afresh with the bases tied off failed at tt."""
+    run(SWEEP.format(what="Q6 turned off at 27 C", control=HOLD_OFF, **common), "hold_off", reruns=[""])
     nodes = final_voltages("knob.raw")
     held = dict(common, knob=1, nodesets=nodesets(
         {name: level for name, level in nodes.items() if name.startswith("xanalog.") or name == "vref"}))
-    return sweep(held, "sweep_no_q6", (27, nodes["vref"]), attempts=[""])
+    return sweep(held, "sweep_no_q6", (27, nodes["vref"]))
 
 
 def main(argv, without_q6=True):
     header, netlist, vddd = environment()
     sar = sar_model()
     common = dict(header=header, netlist=netlist, analog=ROOT / "cells/hokan_analog.spice",
-                  stdcells=os.path.expandvars(STDCELLS), supplies=SUPPLIES, analog_line=ANALOG_LINE)
+                  stdcells=os.path.expandvars(STDCELLS), supplies=SUPPLIES, analog_line=ANALOG_LINE,
+                  dc_options=DC_TOLERANCE)
 
     # CALIBRATION
     log, repeats = run(CALIBRATE.format(sar=sar, **common), "calibrate", vddd)
