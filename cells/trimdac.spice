@@ -43,18 +43,18 @@ XMPASS PG GA RT VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 * MSTART conducts only while RT is a threshold below VREF. Its current ends in
 * RREF too, so it adds no error once the loop runs.
 XMSTART PG VREF RT VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              ; wide, lifts RT close to VREF at start-up
-XMREF PG PG VDD VDD sg13_hv_pmos w=32u l=4u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u            ; 64 units of 0.5u/4u, one unit is the LSB
+XMREF PG PG VDD VDD sg13_hv_pmos w=64u l=16u ng=64 as=12.5p ad=12.2p ps=89.9u pd=88.3u           ; 64 units of 1u/16u, one unit is the LSB
 
 * BINARY SOURCES
-* Small units let PG settle within a few us of start-up. At 2 um2 a unit still
-* keeps the mid-scale step within a quarter LSB at one sigma.
-XMS0 N0 PG VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                ; 1 unit
-XMS1 N1 PG VDD VDD sg13_hv_pmos w=1u l=4u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u                  ; 2 units
-XMS2 N2 PG VDD VDD sg13_hv_pmos w=2u l=4u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u                  ; 4 units
-XMS3 N3 PG VDD VDD sg13_hv_pmos w=4u l=4u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u                  ; 8 units
-XMS4 N4 PG VDD VDD sg13_hv_pmos w=8u l=4u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u              ; 16 units
-XMS5 N5 PG VDD VDD sg13_hv_pmos w=16u l=4u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u             ; 32 units
-XMSH NH PG VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                ; 1 unit, fixed
+* Units of 16 um2 keep the carry from 31 to 32 (63 units against each other) within a
+* quarter LSB at one sigma when cold, where gm/Id is highest.
+XMS0 N0 PG VDD VDD sg13_hv_pmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                 ; 1 unit
+XMS1 N1 PG VDD VDD sg13_hv_pmos w=2u l=16u ng=2 as=0.53p ad=0.38p ps=4.36u pd=2.76u                 ; 2 units
+XMS2 N2 PG VDD VDD sg13_hv_pmos w=4u l=16u ng=4 as=0.91p ad=0.76p ps=7.64u pd=6.04u                 ; 4 units
+XMS3 N3 PG VDD VDD sg13_hv_pmos w=8u l=16u ng=8 as=1.67p ad=1.52p ps=14.2u pd=12.6u                 ; 8 units
+XMS4 N4 PG VDD VDD sg13_hv_pmos w=16u l=16u ng=16 as=3.19p ad=3.04p ps=27.3u pd=25.7u               ; 16 units
+XMS5 N5 PG VDD VDD sg13_hv_pmos w=32u l=16u ng=32 as=6.23p ad=6.08p ps=53.4u pd=51.8u               ; 32 units
+XMSH NH PG VDD VDD sg13_hv_pmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                 ; 1 unit, fixed
 
 * STEERING
 * A set bit sends its current into D1, which moves OUT down like a higher INN.
@@ -79,7 +79,7 @@ XMWH NH VDD D2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 * sets the tried code half a step lower. The SAR keeps the highest code whose trial
 * still asks for more, so it now ends on the code nearest to zero offset, and the
 * residual is within half a step instead of one. In normal mode the unit is dumped.
-XMSR NR PG VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                ; 1 unit, half a step at the input
+XMSR NR PG VDD VDD sg13_hv_pmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                 ; 1 unit, half a step at the input
 XMWRA NR SHORTH D2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; matches the bit switches
 XMWRB NR SHORTHB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; dumps the unit in normal mode
 
