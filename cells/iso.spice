@@ -9,7 +9,10 @@ XMNM PD IBIAS VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 XMPD PD PD VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 
 * CORE SUPPLY
-XMPS VCORE PD VDD VDD sg13_hv_pmos w=64u l=4u ng=16 as=32p ad=32p ps=140u pd=140u  ; 16 uA, 1.25 times the core at 27 C
+* The source follows rhigh and the core rppd, and the kit draws the two apart. With
+* rhigh at its slow end and rppd at its fast end the source loses 28 % against the
+* core, so it is sized for 1.5 times the core at typical.
+XMPS VCORE PD VDD VDD sg13_hv_pmos w=80u l=4u ng=20 as=40p ad=40p ps=176u pd=176u  ; 20 uA at 27 C
 
 * SHUNT
 XMNR W IBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u          ; 0.5 uA out of VREF through MR
