@@ -3,6 +3,9 @@ PYTHON_EXE ?= $(error PYTHON_EXE must name a Python with the klayout module)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The main job is the default goal, ahead of the included targets.
+all: powerup
+
 include mk/sar.mk
 include mk/layout.mk
 include mk/rules.mk
@@ -10,17 +13,17 @@ include mk/threshold.mk
 include mk/flow.mk
 include mk/model.mk
 
-.PHONY: all deps powerup plots test pytest signoff clean spread tc-mismatch crossings sampling
-
-all: powerup
+.PHONY: all deps powerup plots test pytest signoff clean spread tc-mismatch crossings sampling \
+	res-split leakage powerup-mismatch
 
 deps:
 	@$(PYTHON) -c "import pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q pytest matplotlib
 
 # MAIN JOB
+# The 10 us power-up at typical and 3.3 V only, and its plot under build/.
 powerup: deps sar extracted
-	$(SIGNOFF) sim signoff/hokan.toml powerup --corner tt --samples 0
-	$(PYTHON) scripts/plots.py powerup
+	$(SIGNOFF) sim signoff/hokan.toml powerup --corner tt --samples 0 --at vdd=3.3
+	$(PYTHON) scripts/plots.py powerup --doc build
 
 # DATASHEET PLOTS
 # From the runs that a whole `make signoff` leaves in build/signoff.
@@ -37,10 +40,11 @@ pytest: deps
 # Too long for CI; each writes its table to doc/records/.
 JOBS ?= 4
 
-spread tc-mismatch crossings sampling: deps sar extracted
+spread tc-mismatch crossings sampling res-split leakage powerup-mismatch: deps sar extracted
 	$(PYTHON) -m hokan.records $@ --jobs $(JOBS)
 
 signoff: sar extracted
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \

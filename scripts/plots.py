@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Datasheet plots from the files that signoff runs leave.
 
-python3 scripts/plots.py [powerup|temperature|spread|psrr|noise|all] [--runs DIR]
+python3 scripts/plots.py [powerup|temperature|spread|psrr|noise|all] [--runs DIR] [--doc OUT]
 
 DIR holds the runs of a whole `signoff run` (DIR/hokan, DIR/crossings) or of
-`signoff sim` (DIR/hokan.sim.BENCH); it defaults to build/signoff.
+`signoff sim` (DIR/hokan.sim.BENCH); it defaults to build/signoff. The plots go to OUT,
+doc by default.
 """
 import argparse
 import sys
@@ -19,19 +20,23 @@ from hokan.measure import read_table  # noqa: E402
 from hokan.powerup import COLUMNS  # noqa: E402
 from hokan.records import sample_values  # noqa: E402
 
-DOC = Path("doc")
+DOC = [Path("doc")]  # set from --doc
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CROSSINGS = ["cross_cold", "cross_hot"]
 SOURCE = "extracted core"
 
 
 def run_file(runs, bench, corner, name):
-    """The file that a bench's run at a corner left, from a sim run or a whole run."""
+    """The file that a bench's run at a corner left, from a sim run or a whole run. A run at
+    the corner's own settings is taken first, then the only run at other settings."""
     config = "crossings" if corner in CROSSINGS else "hokan"
     for folder in (f"{config}.sim.{bench}", config, "."):
         path = runs / folder / "spec" / bench / corner / name
         if path.exists():
             return path
+        others = list((runs / folder / "spec" / bench).glob(f"{corner}_*/{name}"))
+        if len(others) == 1:
+            return others[0]
     raise FileNotFoundError(f"no run of {bench} at {corner} under {runs} has left {name}")
 
 
@@ -43,9 +48,9 @@ def columns(path):
 def save(figure, name, title):
     figure.axes[0].set_title(title, fontsize=8)
     figure.tight_layout()
-    figure.savefig(DOC / name, dpi=90)
+    figure.savefig(DOC[0] / name, dpi=90)
     plt.close(figure)
-    print(f"wrote doc/{name}")
+    print(f"wrote {DOC[0] / name}")
 
 
 def powerup(runs):
@@ -80,16 +85,16 @@ def temperature(runs):
 
 
 def spread(runs):
-    values, missing = sample_values(runs / "hokan", "powerup", "vref_mv")
+    values, missing = sample_values(runs / "hokan", "cal", "vref_mv")
     if len(values) < 2 or missing:
-        raise FileNotFoundError(f"the powerup samples under {runs}/hokan give {len(values)} values, "
+        raise FileNotFoundError(f"the cal samples under {runs}/hokan give {len(values)} values, "
                                 f"{len(missing)} without one")
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     mean = sum(values.values()) / len(values)
     axis.hist([v - mean for v in values.values()], bins=12)
     axis.set_xlabel("VREF less the mean (mV)")
     axis.set_ylabel("samples")
-    save(figure, "vref_spread.png", f"Calibrated VREF over {len(values)} mismatch samples at tt, {SOURCE}, powerup bench")
+    save(figure, "vref_spread.png", f"Calibrated VREF over {len(values)} mismatch samples at tt, {SOURCE}, cal bench")
 
 
 def psrr(runs):
@@ -120,8 +125,10 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(prog="scripts/plots.py")
     parser.add_argument("plot", nargs="?", default="all", choices=list(PLOTS) + ["all"])
     parser.add_argument("--runs", type=Path, default=Path("build/signoff"))
+    parser.add_argument("--doc", type=Path, default=Path("doc"))
     args = parser.parse_args()
-    DOC.mkdir(exist_ok=True)
+    DOC[0] = args.doc
+    DOC[0].mkdir(parents=True, exist_ok=True)
     for name, plot in PLOTS.items():
         if args.plot in (name, "all"):
             plot(args.runs)
