@@ -1,9 +1,13 @@
 """Sweeps too long for CI, run by make and recorded in doc/records/.
 
-python3 -m hokan.records spread | tc-mismatch | crossings | sampling [--jobs N]
+python3 -m hokan.records RECORD [--jobs N]
+
+A record is written whatever its runs gave, and the command then fails if any figure
+has no value, so that a target never ends 0 on a table with holes.
 """
 import argparse
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -35,10 +39,13 @@ CELLS = ["core.spice", "core_array.spice", "core_res.spice", "ota.spice", "trimd
          "upshift.spice", "follower.spice", "startup.spice", "iso.spice", "latch.spice"]
 
 TREE = ["an unknown tree"]  # set when the run starts
+MISSING = []  # figures without a value, named as the record names them
 CROSSING_BENCHES = ["psrr", "loop", "noise", "startup", "cal", "powerup", "tc"]
 
 
 def run(command):
+    """Run a signoff command. Its exit 1 is a missed or unmeasured row, which the record's
+    table shows and MISSING fails; anything else stops the record."""
     print("+", " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT)
     if done.returncode not in (0, 1):
@@ -174,6 +181,7 @@ def spread(jobs):
         run(["signoff", "sim", str(config.relative_to(ROOT)), "spread", "--corner", "tt",
              "--samples", str(SAMPLES), "-j", str(jobs), "--out", str(out)])
         values, missing = sample_values(out, "spread", "vref_mv")
+        MISSING.extend(f"spread {group} seed {seed}" for seed in missing)
         shares[group] = sigma(values.values())
         gaps = f"{len(missing)} (seeds {', '.join(map(str, missing))})" if missing else "0"
         rows.append(f"| {group} | {shares[group]:.2f} | {min(values.values()):.1f} | "
@@ -202,6 +210,7 @@ def tc_mismatch(jobs):
         found = figures(out / "spec/tc" / f"tt_sample_{seed}")
         if "tc_ppm" not in found:
             rows.append(f"| {seed} | no value | | | |")
+            MISSING.append(f"tc-mismatch seed {seed}")
             continue
         tcs.append(found["tc_ppm"])
         rows.append(f"| {seed} | {found['tc_ppm']:.2f} | {found.get('bow_ppm', float('nan')):.2f} | "
@@ -239,6 +248,8 @@ def crossings(jobs):
             for folder in folders:
                 found.update(figures(folder))
             text = ", ".join(f"{name} {value:.5g}" for name, value in found.items()) or "no value (see its log)"
+            if not found:
+                MISSING.append(f"crossings {corner} {bench}")
             lines.append(f"| {bench} | {text} |")
         lines.append("")
     write_record("crossings", "Blocks at the crossings", "make crossings", lines)
@@ -314,19 +325,214 @@ def sampling(jobs):
     for path in runs:
         found = figures(path)
         values = " | ".join(f"{found[f]:.3f}" if f in found else "no value" for f in SAMPLING_FIGURES)
+        MISSING.extend(f"sampling {path.name} {f}" for f in SAMPLING_FIGURES if f not in found)
         corner, _, capacitor = path.name.partition("_csample_")
         lines.append(f"| {corner} | {capacitor}F | {values} |")
     write_record("sampling", "VREF under a sampling load", "make sampling", lines)
 
 
+# CORNER VARIANTS
+# The kit's corners move rhigh together with rppd and never move the npn13G2
+# collector-substrate leakage. These records run a command bench once through signoff
+# at a base corner, then again in folders of their own with that run's header
+# rewritten and its netlist and ngspice start-up file kept.
+KIT_MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def base_run(bench, corner, at, out):
+    """One signoff run of bench at corner and the settings in at; its run folder."""
+    shutil.rmtree(out, ignore_errors=True)
+    command = ["signoff", "sim", "signoff/hokan.toml", bench, "--corner", corner, "--samples", "0",
+               "-j", "1", "--out", str(out)]
+    for name, value in at.items():
+        command += ["--at", f"{name}={value}"]
+    run(command)
+    folders = [p for p in (out / "spec" / bench).iterdir() if p.is_dir()]
+    if len(folders) != 1:
+        raise MeasureError(f"{out}: expected one run of {bench}, found {len(folders)}")
+    return folders[0]
+
+
+def variant_run(command, base, folder, header):
+    """command again in folder, with base's netlist and the header text given; its figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    shutil.copy(base.parent.parent.parent / "spice/.spiceinit", folder / ".spiceinit")
+    levels = dict(re.findall(r"(?m)^\.param (\w+)=(\S+)$", header))
+    temp = re.search(r"(?m)^\.temp (\S+)$", header)
+    if not temp or "vddd" not in levels or "vdd" not in levels:
+        raise MeasureError(f"{base}/header.spice has no .temp, vdd or vddd line")
+    env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
+               SIGNOFF_NETLIST=str(base / "cells.spice"), SIGNOFF_DIR=str(folder),
+               SIGNOFF_VDD=levels["vdd"], SIGNOFF_VDDD=levels["vddd"], SIGNOFF_TEMP=temp[1])
+    with open(folder / "command.log", "w") as log:
+        done = subprocess.run(command, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode:
+        print(f"{folder}: {' '.join(command)} exited with {done.returncode}", flush=True)
+    return figures(folder)
+
+
+def split_header(header, rhigh, rppd):
+    """The header with the kit's resistor corner replaced by these sheet resistances."""
+    models = os.path.expandvars(KIT_MODELS)
+    line = re.search(r"(?m)^\.lib \S+/cornerRES\.lib res_(typ|bcs|wcs)$", header)
+    if not line:
+        raise MeasureError("the header has no resistor corner line")
+    rsil = {"typ": 7.0, "bcs": 6.02, "wcs": 7.98}[line[1]]
+    replacement = (f".param rsh_rhigh={rhigh} rsh_rppd={rppd} rsh_rsil={rsil} res_area=1.0 res_rpara=1.0\n"
+                   f".include {models}/resistors_mod.lib")
+    return header[:line.start()] + replacement + header[line.end():]
+
+
+RES_CASES = [(-40, 3.0), (125, 3.6)]
+RES_SPLITS = [(1700, 234.0), (1020, 286.0)]
+RES_FIGURES = ["vref_v", "vce_max_v", "code", "ready_us", "idd_ua"]
+
+
+def res_split(jobs):
+    """The power-up at tt with rhigh and rppd at opposite ends of their corner ranges."""
+    command = ["python3", "-m", "hokan.bench", "benches/powerup.sp", "--post", "powerup", "--latch"]
+
+    def one(case):
+        temp, vdd = case
+        folder = BUILD / "res_split" / f"t{temp}_v{vdd}"
+        base = base_run("powerup", "tt", {"temp": temp, "vdd": vdd}, folder / "base")
+        rows = [("1360 and 260 (kit typical)", figures(base))]
+        header = (base / "header.spice").read_text()
+        for rhigh, rppd in RES_SPLITS:
+            variant = folder / f"rhigh{rhigh}_rppd{rppd:g}"
+            shutil.rmtree(variant, ignore_errors=True)
+            rows.append((f"{rhigh} and {rppd:g}", variant_run(command, base, variant,
+                                                               split_header(header, rhigh, rppd))))
+        return temp, vdd, rows
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, RES_CASES))
+    lines = ["The power-up bench (10 us ramp, calibration, 10 pF) with the tt corner's MOS, HBT and "
+             "capacitor models and the resistor corner line of the header replaced by `.param "
+             "rsh_rhigh=... rsh_rppd=...` and the kit's resistors_mod.lib, so that rhigh and rppd sit at "
+             "opposite ends of their corner ranges (rhigh 1020 to 1700, rppd 234 to 286 ohm/sq). "
+             "Extracted core.", "",
+             "| Temperature, VDD | rhigh and rppd (ohm/sq) | " + " | ".join(RES_FIGURES) + " |",
+             "|---|---|" + "---|" * len(RES_FIGURES)]
+    for temp, vdd, rows in results:
+        for label, found in rows:
+            values = " | ".join(f"{found[f]:.5g}" if f in found else "no value" for f in RES_FIGURES)
+            MISSING.extend(f"res-split {temp} C {label} {f}" for f in RES_FIGURES if f not in found)
+            lines.append(f"| {temp} C, {vdd} V | {label} | {values} |")
+    write_record("res_split", "Resistor types at opposite corners", "make res-split", lines)
+
+
+LEAK_SCALES = [0.5, 3.0]
+LEAK_PARAMETERS = ("ibcip", "ibcnp")
+
+
+def leakage_header(header, scale, folder):
+    """The header with the HBT corner's model file replaced by a copy whose
+    collector-substrate saturation currents are scaled."""
+    models = os.path.expandvars(KIT_MODELS)
+    line = re.search(r"(?m)^\.lib \S+/cornerHBT\.lib (hbt_\w+)$", header)
+    if not line:
+        raise MeasureError("the header has no HBT corner line")
+    text = Path(models, "sg13g2_hbt_mod.lib").read_text()
+    text, count = re.subn(rf"(?im)^(\+\s*(?:{'|'.join(LEAK_PARAMETERS)})\s*=\s*')([^']*)'",
+                          lambda m: f"{m[1]}({m[2]})*{scale}'", text)
+    if count < len(LEAK_PARAMETERS):
+        raise MeasureError("the HBT model file no longer has ibcip and ibcnp")
+    (folder / "sg13g2_hbt_mod.lib").write_text(text)
+    corner = Path(models, "cornerHBT.lib").read_text()
+    if ".include sg13g2_hbt_mod.lib" not in corner:
+        raise MeasureError("cornerHBT.lib no longer includes sg13g2_hbt_mod.lib")
+    corner = corner.replace(".include sg13g2_hbt_mod.lib", f".include {folder / 'sg13g2_hbt_mod.lib'}")
+    (folder / "cornerHBT.lib").write_text(corner)
+    return header[:line.start()] + f".lib {folder / 'cornerHBT.lib'} {line[1]}" + header[line.end():]
+
+
+def leakage(jobs):
+    """The tc bench at tt with the npn13G2 collector-substrate leakage scaled."""
+    folder = BUILD / "leakage"
+    base = base_run("tc", "tt", {}, folder / "base")
+    header = (base / "header.spice").read_text()
+
+    def one(scale):
+        variant = folder / f"scale_{scale:g}"
+        shutil.rmtree(variant, ignore_errors=True)
+        variant.mkdir(parents=True)
+        text = leakage_header(header, scale, variant)
+        return scale, variant_run(["python3", "-m", "hokan.tcbench"], base, variant, text)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        rows = [(1.0, figures(base))] + list(pool.map(one, LEAK_SCALES))
+    names = ["tc_ppm", "bow_ppm", "tc_ppm_no_q6", "vref_27c", "vref_100c", "vref_125c"]
+    lines = ["The tc bench at tt (calibrate at 27 C, hold the code, sweep -40 to 125 C) with every "
+             f"npn13G2 collector-substrate saturation current ({' and '.join(LEAK_PARAMETERS)} of the kit's "
+             "VBIC cards in sg13g2_hbt_mod.lib) multiplied by the scale, in a copy of the model file that "
+             "the header names in place of the kit's. The kit's corners never move these parameters. "
+             "Extracted core.", "",
+             "| Scale | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    for scale, found in rows:
+        values = " | ".join(f"{found[n]:.4f}" if n in found else "no value" for n in names)
+        MISSING.extend(f"leakage {scale:g} {n}" for n in names if n not in found)
+        lines.append(f"| {scale:g} | {values} |")
+    write_record("leakage", "Collector-substrate leakage scaled", "make leakage", lines)
+
+
+# POWER-UP OVER MISMATCH
+POWERUP_FIGURES = {"ready_us": "us", "idd_ua": "uA", "vref_mv": "mV", "glitch_mv": "mV", "code": ""}
+POWERUP_ROW = """
+[[spec]]
+name = "{name}_mismatch"
+figure = "powerup.{name}"
+stretch = true
+samples = {samples}
+corners = ["tt"]
+reason = "recorded over the mismatch run at typical"
+"""
+
+
+def powerup_mismatch(jobs):
+    """The 10 us power-up over the mismatch samples at tt, for the datasheet."""
+    folder = BUILD / "powerup_mismatch"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    config = folder / "powerup.toml"
+    config.write_text('include = ["signoff/hokan.toml"]\n' + "".join(
+        POWERUP_ROW.format(name=name, samples=SAMPLES) for name in POWERUP_FIGURES))
+    out = folder / "run"
+    run(["signoff", "sim", str(config.relative_to(ROOT)), "powerup", "--corner", "tt",
+         "--samples", str(SAMPLES), "-j", str(jobs), "--out", str(out)])
+    lines = ["The power-up bench (10 us ramp with VDDD up first, calibration, 10 pF) over the "
+             f"{SAMPLES} fixed-seed mismatch samples at tt, extracted core.", "",
+             "| Figure | least | greatest | mean | sigma | samples without a value |",
+             "|---|---|---|---|---|---|"]
+    for name, unit in POWERUP_FIGURES.items():
+        values, missing = sample_values(out, "powerup", name)
+        MISSING.extend(f"powerup-mismatch seed {seed} {name}" for seed in missing)
+        label = f"{name} ({unit})" if unit else name
+        if len(values) < 2:
+            lines.append(f"| {label} | no value | | | | {len(missing)} |")
+            continue
+        numbers = list(values.values())
+        lines.append(f"| {label} | {min(numbers):.4g} | {max(numbers):.4g} | "
+                     f"{sum(numbers) / len(numbers):.4g} | {sigma(numbers):.3g} | {len(missing)} |")
+    write_record("powerup_mismatch", "Power-up over mismatch", "make powerup-mismatch", lines)
+
+
+RECORDS_BY_NAME = {"spread": spread, "tc-mismatch": tc_mismatch, "crossings": crossings,
+                   "sampling": sampling, "res-split": res_split, "leakage": leakage,
+                   "powerup-mismatch": powerup_mismatch}
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m hokan.records")
-    parser.add_argument("record", choices=["spread", "tc-mismatch", "crossings", "sampling"])
+    parser.add_argument("record", choices=list(RECORDS_BY_NAME))
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv[1:])
     TREE[0] = tree()
-    {"spread": spread, "tc-mismatch": tc_mismatch, "crossings": crossings,
-     "sampling": sampling}[args.record](args.jobs)
+    RECORDS_BY_NAME[args.record](args.jobs)
+    if MISSING:
+        print(f"error: {len(MISSING)} figures have no value: {', '.join(MISSING[:10])}", file=sys.stderr)
+        return 1
     return 0
 
 
