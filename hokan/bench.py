@@ -1,7 +1,7 @@
 """A plain deck of benches/ run as a signoff command bench, so that a run that the solver
 stops can be repeated (hokan.spice.RERUNS).
 
-python3 -m hokan.bench DECK [--post powerup] [--latch] [--settle US]
+python3 -m hokan.bench DECK [--post powerup] [--latch] [--settle US] [--against DECK]
 """
 import argparse
 import os
@@ -58,12 +58,21 @@ def main(argv):
                         help="the deck writes latch.txt; repeat a run whose latch reversed a decision")
     parser.add_argument("--settle", type=float, metavar="US",
                         help="start the operating point from a power-up of this length")
+    parser.add_argument("--against", metavar="DECK",
+                        help="a power-up deck run first, whose final code the run must end on")
     args = parser.parse_args(argv[1:])
     deck = Path(args.deck).resolve()
+    against = Path(args.against).resolve() if args.against else None
     header, netlist, vddd = spice.environment()
     sar = spice.sar_model()
     text = deck_text(deck, header, netlist, sar)
     repeats = 0
+    reference = None
+    if against:
+        _, repeats = spice.run(deck_text(against, header, netlist, sar), "against", vddd)
+        times, columns = read_table("powerup.txt", len(powerup.COLUMNS))
+        reference = powerup.figures(times, columns, vddd)["code"]
+        print(f"code_against = {reference:.6g}")
     if args.settle:
         _, repeats = spice.run(settle_deck(text, args.settle), "settle")
         Path("settle.inc").write_text(spice.nodesets(spice.final_voltages("settle.raw")))
@@ -77,8 +86,11 @@ def main(argv):
         print(f"{name} = {value:.10g}")
     if args.post == "powerup":
         times, columns = read_table("powerup.txt", len(powerup.COLUMNS))
-        for name, value in powerup.figures(times, columns, vddd).items():
+        result = powerup.figures(times, columns, vddd)
+        for name, value in result.items():
             print(f"{name} = {value:.6g}")
+        if reference is not None:
+            print(f"code_change = {abs(result['code'] - reference):.6g}")
     print(f"reruns = {repeats}")
     return 0
 
