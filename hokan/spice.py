@@ -129,4 +129,4 @@ def final_voltages(raw):
 
 def nodesets(nodes):
     """.nodeset lines for a map of node voltages."""
-    return "".join(f".nodeset v({name})={level:.6g}\n" for name, level in nodes.items())
+    return "".join(f".nodeset v({name})={level:.12g}\n" for name, level in nodes.items())

@@ -87,10 +87,11 @@ CLOAD VREF 0 10p
 # The loop's DC solution carries high-impedance nodes (the Miller capacitor's plate
 # behind RZ) that the Newton iteration leaves up to reltol away from their level. At
 # the transient's reltol of 1e-3 a fresh operating point landed 1 mV above the same
-# state reached by continuation; at 1e-4 and tighter both agree within 1 uV. The DC
-# decks therefore run at reltol 1e-5, and a repeat tightens rather than loosens.
-DC_TOLERANCE = ".option reltol=1e-5 vntol=1e-7"
-DC_ATTEMPTS = ["", ".option reltol=5e-6", ".option reltol=2e-6 vntol=5e-8"]
+# state reached by continuation, and the box TC at tt read 8.86 instead of 9.04 ppm/C.
+# At 1e-4, 1e-5 and 1e-6 the sweep at tt gives 9.040 ppm/C. The DC decks therefore run
+# at reltol 1e-4, and a repeat tightens rather than loosens.
+DC_TOLERANCE = ".option reltol=1e-4 vntol=1e-7"
+DC_ATTEMPTS = ["", ".option reltol=5e-5", ".option reltol=2e-5"]
 
 # The kit draws each device's mismatch in the order in which the netlist instantiates
 # it, so the macro comes first in every deck of one run: the sweeps then simulate the

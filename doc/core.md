@@ -21,13 +21,15 @@ The divider Rt/Rb from VREF sets VB, so VREF = VB.(1 + Rt/Rb) + IB.Rt, where IB 
 | R0 | 1 | rppd 10u x 3u | 85 ohm | size of the Q6 term |
 | Rt, Rb | 7, 38 | rppd 1u x 10u | 18.6 and 101 kohm | VREF = 1.184 VB, 10 uA |
 
+The values are nominal, and the reasons are design estimates. The HBT share of the spread came out at 2.97 mV, the hbt group of the record "Spread of VREF by device group" (`make spread`, schematic, commit 89bfcfa).
+
 Every ratio resistor is a row of equal units, mirrored about the row's centre and ended by dummies, so each resistor's units share one centroid. The HBT array is 16 x 18 active units in a point-symmetric pattern with a ring of dummies. The OTA input pair is ten units a side in ABBA order with a dummy at each end.
 
 ## Curvature
 
-With rppd the core current is PTAT, so the VBE curvature shows as a concave bow of about 1.2 mV. The collector-substrate leakage of the 192 Q1 units adds a rise of about 4 mV between 100 and 125 C, because the loop holds the collector drops equal and the leakage raises the effective M. The bow without Q6 is therefore S-shaped.
+With rppd the core current is PTAT, so the VBE curvature shows as a concave bow of about 1.2 mV. The collector-substrate leakage of the 192 Q1 units adds a rise of about 4 mV between 100 and 125 C, because the loop holds the collector drops equal and the leakage raises the effective M. The bow without Q6 is therefore S-shaped. The run that gave the 1.2 mV and the 4 mV is not recorded.
 
-Q6's base sits on the foot node X of the emitter string and its emitter returns through R0. It stays off until I.R3 nears its own VBE, near 100 C, and then takes IB6 out of R3's current, which bends VB down at the hot end only. The kit's beta falls with temperature (dEG near -52 meV), so IB6 grows faster than Q6's collector current. Its collector is fed from VDD by a second NMOS follower whose gate is on VCORE, so the collector current, up to about 90 uA at 125 C, never loads VREF, VCORE or the main follower.
+Q6's base sits on the foot node X of the emitter string and its emitter returns through R0. It stays off until I.R3 nears its own VBE, near 100 C, and then takes IB6 out of R3's current, which bends VB down at the hot end only. The kit's beta falls with temperature (dEG near -52 meV for one unit, beta bench at tt, schematic, commit 5ee82e8), so IB6 grows faster than Q6's collector current. Its collector is fed from VDD by a second NMOS follower whose gate is on VCORE, so the collector current never loads VREF, VCORE or the main follower. That current is about 59 uA at 125 C in the model at tt (model bench, commit 67b30f6). The comment of the follower cell gives up to about 90 uA at 125 C, and the run behind that figure is not recorded.
 
 | Figure (tc bench, tt, extracted core) | With Q6 | Q6's base on its emitter |
 |---|---|---|
@@ -35,10 +37,14 @@ Q6's base sits on the foot node X of the emitter string and its emitter returns 
 | Bow, box less the least-squares line (ppm/C) | 7.33 | 26.29 |
 | VREF at -40, 27 and 125 C (V) | 1.2311, 1.2321, 1.2316 | |
 
-Run: `signoff sim signoff/hokan.toml tc --corner tt --samples 0`, extracted core, calibrated code 32.
+Run: `signoff sim signoff/hokan.toml tc --corner tt --samples 0`, extracted core and schematic blocks, calibrated code 32, recorded with commit 5d5e46a. The whole CI run on commit 6dd2435 gave the same box TC and bow with Q6 and 27.58 ppm/C for the box TC with Q6's base on its emitter.
 
 ## Layout
 
-The drawn core measures 172.5 x 307.6 um (53,064 um2). It passes the kit's DRC deck and matches the schematic in LVS (`signoff run signoff/core.toml`). The project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation on it. The extracted wiring adds about 450 fF on each of C1 and C2 and 3.2 pF in all, far above the 15 to 20 fF that the schematic estimates assumed for those nets. The core's own row, the VREF at which the collectors balance with VREF forced, is 1.2315 V at tt, 1.2359 V at ss_cold and 1.2353 V at ff_hot (same run, extracted).
+The drawn core measures 172.5 x 307.6 um (53,064 um2). It passes the kit's DRC deck and matches the schematic in LVS (`signoff run signoff/core.toml`), and the project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation on it. All three checks passed in the whole CI run (`.ci/run`) on commit 6dd2435, and the layout has not changed since.
+
+Magic's extraction gives 3.17 pF of wiring in all (recorded with commit 18f704f), far above the 15 to 20 fF a net that the schematic estimates assumed. About 450 fF of it sits on each of C1 and C2. The extraction that gave the per-net figure is not recorded.
+
+The core's own row (bench core_dc of `signoff/core.toml`) is the VREF at which the collectors balance with VREF forced. On the extracted core it is 1.2315 V at tt, 1.2359 V at ss_cold and 1.2353 V at ff_hot (core_dc run recorded with commits 21c07b3 and 4eba095).
 
 ![Core layout](core_layout.png)

@@ -1,6 +1,6 @@
 # Design failures met on the way
 
-Each note gives what was seen, the cause and the fix. All are from the schematic or the benches.
+Each note gives what was seen, the cause and the fix. All are from the schematic or the benches. A scratch deck or scratch run is one that is not kept in the repository.
 
 ## VCORE at 3.1 V in the first start-up run
 
@@ -12,7 +12,7 @@ With the shunt at 2u/2u and 5 uA, its |VGS| was 1.29 V against 0.64 V for the 10
 
 ## Curvature of the npn13G2 Brokaw core is convex at the hot end
 
-With Q6 out, the swept core (ideal loop, code free, scratch deck) gave VREF falling slowly to 100 C and then rising by 2.8 mV to 125 C, a convex bow and a box of about 14 ppm/C at tt. The rhigh resistors fall by 2000 ppm/K, so the core current grows faster than T, and collector-substrate leakage of the 128 Q1 units (about 14 nA at 125 C) adds to Rc1's drop. Q6 in the arrangement that the fitted dEG calls for (its base current added through Rt) added a near-linear term and left the box at 15 ppm/C, so it does not correct this bow. The arrangement stays as built and the case is kept open (see the design review table).
+With Q6 out, the swept core (ideal loop, code free, scratch deck) gave VREF falling slowly to 100 C and then rising by 2.8 mV to 125 C, a convex bow and a box of about 14 ppm/C at tt. The rhigh resistors fall by 2000 ppm/K, so the core current grows faster than T, and collector-substrate leakage of the 128 Q1 units (about 14 nA at 125 C) adds to Rc1's drop. Q6 with its base on VB, its base current added through Rt, added a near-linear term and left the box at 15 ppm/C, so it did not correct this bow. The core was then rebuilt in rppd with Q6's base on the foot node X of the emitter string (see the note on the collector-substrate leakage below).
 
 ## Power-up stalled at 55 us
 
@@ -32,7 +32,7 @@ Power-up and tc runs stopped at random points with 'timestep too small' reported
 
 ## Collector-substrate leakage of the larger Q1 array
 
-With 192 Q1 units, each carrying about 7 nA, the collector-substrate leakage of the array at 125 C is a few percent of Q1's current. The loop holds the collector drops equal, so the leakage raises the effective collector ratio M, and VREF rose by about 4 mV between 100 and 125 C with Q6's base tied off. Q6 was sized against this rise rather than against the concave bow alone: 48 units on the foot node X of the emitter string, with R2 one unit of 24, so X reaches 0.535 V at 125 C. The tc bench at tt (`signoff sim signoff/hokan.toml tc --corner tt --samples 0`, extracted core) gives 7.5 ppm/C with Q6 and 27.5 ppm/C with its base tied off.
+With 192 Q1 units, each carrying about 7 nA, the collector-substrate leakage of the array at 125 C is a few percent of Q1's current. The loop holds the collector drops equal, so the leakage raises the effective collector ratio M, and VREF rose by about 4 mV between 100 and 125 C with Q6's base tied off. Q6 was sized against this rise rather than against the concave bow alone: 48 units on the foot node X of the emitter string, with R2 one unit of 24, so X reaches 0.535 V at 125 C. The runs that gave the 4 mV rise and the 0.535 V are not recorded. The tc bench at tt (`signoff sim signoff/hokan.toml tc --corner tt --samples 0`, extracted core, recorded with commit 5d5e46a) gave 7.47 ppm/C with Q6 and 27.52 ppm/C with its base tied off.
 
 ## VCE of Q6 during the start-up overshoot
 
@@ -84,7 +84,7 @@ With the output preset repaired, a power-up at tt (tc bench's calibration, extra
 
 ## Wrong codes after some power-ups
 
-In the closing CI run of the rebuilt core, mismatch seeds 24 and 28 ended the 10 us power-up on codes 15 and 7, while the cal bench, which calibrates from a settled supply, ended on 31 and 26. VREF then sat 15 to 18 mV high, and sigma over the 30 samples came to 4.93 mV against 4 mV, or 2.68 mV without those two. Rerun alone with every latch node saved (seed 24, extracted core, scratch deck), the StrongARM had decided the second trial correctly (CMP high 14 ns after the latch clock, OUT at the upper rail, 1.1 V above VLREF), held it for 490 ns, and then, on the first time step after the clock source's breakpoint at 36.5 us, ngspice accepted a solution with RP at 2.1 V and RQ at 1.2 V, from which the latch regenerated to the other side. Nothing in the circuit had moved: the clock buffer's input was still at 0.2 V. The SR latch followed, and the SAR read the reversed bit 3 ns later. The same deck with reltol 7e-4, or with a 20 ns time step limit, kept the decision. Seed 28 lost two decisions the same way, each 3 ns after a rising clock edge.
+In the closing CI run of the rebuilt core (whole `.ci/run`, extracted core, results recorded with commit 9aaac1e), mismatch seeds 24 and 28 ended the 10 us power-up on codes 15 and 7, while the cal bench, which calibrates from a settled supply, ended on 31 and 26. VREF then sat 15 to 18 mV high, and sigma over the 30 samples came to 4.93 mV against 4 mV, or 2.68 mV without those two. Rerun alone with every latch node saved (seed 24, extracted core, scratch deck), the StrongARM had decided the second trial correctly (CMP high 14 ns after the latch clock, OUT at the upper rail, 1.1 V above VLREF), held it for 490 ns, and then, on the first time step after the clock source's breakpoint at 36.5 us, ngspice accepted a solution with RP at 2.1 V and RQ at 1.2 V, from which the latch regenerated to the other side. Nothing in the circuit had moved: the clock buffer's input was still at 0.2 V. The SR latch followed, and the SAR read the reversed bit 3 ns later. The same deck with reltol 7e-4, or with a 20 ns time step limit, kept the decision. Seed 28 lost two decisions the same way, each 3 ns after a rising clock edge.
 
 A decision cannot reverse while the sampling switches hold the latch's inputs, so the benches that calibrate (powerup, powerup_slow, cal, cal_known and the tc bench's calibration) now write the latch clock and CMP, and `hokan.bench --latch` repeats a run in which CMP changed later than 100 ns after a rise of the latch clock, at reltol 1e-4. On the repeat, seeds 24 and 28 end on the cal bench's codes (below).
 
@@ -92,7 +92,7 @@ A latch that ends its evaluation after 40 to 90 ns, from an RC delay of its own 
 
 ## Residual offset of a whole step at the major carry
 
-Seed 12 ended the cal bench on code 31 with 0.623 mV of residual offset. Its first trial, at code 32, sat almost exactly on the balance (D1 7.1 mV above D2 and steady, OUT drifting 0.1 V/us), so the SAR rightly kept 31, the highest code whose trial still asked for more. The residual at the kept code is then anything from zero to a whole step, and at this sample's major carry (31 to 32, all 31 lower units against the 32-unit source) the step was about 0.6 mV rather than 0.35, since 32 balanced and 31 left 0.623 mV. The architecture's budget of one step plus 0.05 mV leaves no room for that. The trim DAC now has a rounding unit: one more unit into D2 during the trials sets the tried code half a step lower, so the SAR ends on the code nearest to zero and the residual is within half a step. Seed 12 then ends on code 32 with 0.017 mV (cal bench, extracted core, scratch run of the committed cells). The known-offset bench predicts the code as 32 + ceil(offset33 / step + 1/2) accordingly.
+Seed 12 ended the cal bench on code 31 with 0.623 mV of residual offset (cal bench over mismatch in the closing CI run, extracted core). Its first trial, at code 32, sat almost exactly on the balance (D1 7.1 mV above D2 and steady, OUT drifting 0.1 V/us), so the SAR rightly kept 31, the highest code whose trial still asked for more. The residual at the kept code is then anything from zero to a whole step, and at this sample's major carry (31 to 32, all 31 lower units against the 32-unit source) the step was about 0.6 mV rather than 0.35, since 32 balanced and 31 left 0.623 mV. That is above the 0.5 mV limit of the residual offset row. The trim DAC now has a rounding unit: one more unit into D2 during the trials sets the tried code half a step lower, so the SAR ends on the code nearest to zero and the residual is within half a step. Seed 12 then ends on code 32 with 0.017 mV (cal bench, extracted core, scratch run of the committed cells). The known-offset bench predicts the code as 32 + ceil(offset33 / step + 1/2) accordingly.
 
 ## tc bench swept a different mismatch sample than it calibrated
 
@@ -100,7 +100,7 @@ The tc bench calibrates in one ngspice run and sweeps the held code in another. 
 
 ## Operating point with Q6 turned off
 
-The comparison without Q6 needs the macro's operating point with Q6's bases on its emitter. Solved afresh from the calibrated state's node voltages, it failed at tt in the closing run of the rebuilt core (gmin and source stepping, then 11 minutes of transient operating point, then a repeat), and in two of nine mismatch samples it landed on VREF 1.4 to 2.1 V. The tc bench now turns Q6 off by a source between X and the bases (knob times V(Q6E) - V(X)), swept from 0 to 1 at 27 C from the calibrated state, which converges in seconds, and starts the sweep without Q6 from that state's node voltages. At ss_cold even that fresh operating point lands on 1.345 V instead of 1.2387 V (`signoff sim signoff/hokan.toml tc --corner ss_cold`), so each sweep first checks its operating point at 27 C against the state it starts from and stops at once when it misses; the sweep without Q6 is tried once, and the printed rows without Q6 then have no value at that corner. Two sweeps in one ngspice analysis (knob inside temperature) solved a fresh operating point at every temperature, about 40 s each.
+The comparison without Q6 needs the macro's operating point with Q6's bases on its emitter. Solved afresh from the calibrated state's node voltages, it failed at tt in the closing CI run of the rebuilt core, whose results were recorded with commit 9aaac1e (gmin and source stepping, then 11 minutes of transient operating point, then a repeat), and in two of nine mismatch samples it landed on VREF 1.4 to 2.1 V. The tc bench now turns Q6 off by a source between X and the bases (knob times V(Q6E) - V(X)), swept from 0 to 1 at 27 C from the calibrated state, which converges in seconds, and starts the sweep without Q6 from that state's node voltages. At ss_cold even that fresh operating point lands on 1.345 V instead of 1.2387 V (`signoff sim signoff/hokan.toml tc --corner ss_cold`), so each sweep first checks its operating point at 27 C against the state it starts from and stops at once when it misses; the sweep without Q6 is tried once, and the printed rows without Q6 then have no value at that corner. Two sweeps in one ngspice analysis (knob inside temperature) solved a fresh operating point at every temperature, about 40 s each.
 
 ## Noise bench wrote no table
 

@@ -1,12 +1,12 @@
 # Model of the macro
 
-The model (`hokan/model.py`) writes VREF of the calibrated macro as the core's equations, with every parameter fitted from small decks of the blocks at the corner. The model bench (`python3 -m hokan.modelbench`, bench `model`) runs those decks, fits the model, calibrates and sweeps the transistors through the tc bench in the same run, and prints the largest difference between the two over every 1 C point from -40 to 125 C. The transistor figures are from the schematic with the extracted core, and every other figure in this note is from the model.
+The model (`hokan/model.py`) writes VREF of the calibrated macro as the core's equations, with every parameter fitted from small decks of the blocks at the corner. The model bench (`python3 -m hokan.modelbench`, bench `model`) runs those decks, fits the model, calibrates and sweeps the transistors through the tc bench in the same run, and prints the largest difference between the two over every 1 C point from -40 to 125 C. The transistor figures are from the schematic with the extracted core, and every other figure in this note is from the model. Unless a line names another run, every figure is from one run of the model bench at tt (given under Parameters at tt) on the tree committed as 67b30f6. `make model-records` on that tree, which the record names 94fed00-dirty, printed the same largest difference and Q6 term in `doc/records/model.md`.
 
 ## Equations
 
 Each line is a named function or term in `hokan/model.py`. T0 is 27 C, VT = kT/q, and units are per npn13G2 unit (Q1 192, Q2 48, Q6 48).
 
-- Junction: VBE(T, IC) = n(T).[VG0 - (VG0 - V0).T/T0 - eta.VT.ln(T/T0) + VT.ln(IC/I0)], with the emission coefficient n(T) = n0 + n1.(T - T0) of the kit's VBIC card. At 27 C n(T) puts dVBE 2.3 % above VT ln 32, and the usual form without the scaling misses VBE by 0.08 mV.
+- Junction: VBE(T, IC) = n(T).[VG0 - (VG0 - V0).T/T0 - eta.VT.ln(T/T0) + VT.ln(IC/I0)], with the emission coefficient n(T) = n0 + n1.(T - T0) of the kit's VBIC card. At 27 C n(T) puts dVBE 2.3 % above VT ln 32. The usual form without the scaling misses VBE by 0.08 mV, from a fit whose run is not recorded.
 - Current gain: beta(T) = beta_inf.exp(-dEG/kT), fitted on its own for a Q1 unit, a Q2 unit and a Q6 unit, since beta depends on the density.
 - Resistors: R(T) = R27.(1 + tc1.dT + tc2.dT^2) for each resistor of the core, measured in the core itself.
 - Collector-substrate leakage of one unit: iL(T) = iL,floor + iL,125.exp(-EA/k.(1/T - 1/T125)). The floor is the solver's junction shunt (gmin), which the transistors carry as well.
@@ -28,11 +28,11 @@ The decks are in `benches/model/`. Each includes the corner's header and netlist
 | resistors.sp | the core with its transistors held off, three passes with the junctions at or near zero bias | R27, tc1 and tc2 of Rc1, Rc2, R1, R2, R3, R0, Rt, Rb |
 | trim.sp | hokan_analog closed at code 32, its operating point started from the tc bench's calibrated state, then carried to code 33 by a DC sweep of bit 0 | dC32 and the step |
 
-The unit and resistor decks are solved at reltol 1e-7 and the trim deck at 1e-6, because at the macro's 1e-3 the DC temperature sweep of a unit scatters VBE by up to 0.2 mV about a smooth curve. We hold every junction near zero bias in the resistor deck, because gmin across 192 units otherwise reads as a 0.1 % resistor error, which is 0.4 mV at VB.
+The unit and resistor decks are solved at reltol 1e-7 and the trim deck at 1e-6, because at the macro's 1e-3 the DC temperature sweep of a unit scatters VBE by up to 0.2 mV about a smooth curve. We hold every junction near zero bias in the resistor deck, because gmin across 192 units otherwise reads as a 0.1 % resistor error, which is 0.4 mV at VB. The trial runs that showed the 0.2 mV scatter and the 0.1 % error are not recorded.
 
 ## Parameters at tt
 
-Run: `signoff sim signoff/hokan.toml model --corner tt --samples 0 -j 1`, calibrated code 32.
+Run: `signoff sim signoff/hokan.toml model --corner tt --samples 0 -j 1` on the tree committed as 67b30f6, calibrated code 32. The trim deck's change of starting point in commit ae3bfd0 left every printed figure unchanged.
 
 | Parameter | Value |
 |---|---|
@@ -52,27 +52,27 @@ The VBE fit misses by at most 1.7 uV, n(T) by 7e-5, and the resistor fits by 20 
 
 ## Agreement
 
-The model's VREF differs from the transistors' by at most 0.374 mV (vref_err_mv), at 125 C, against the 1 mV of the specification's row. The model's box TC is 8.45 ppm/C, where the transistors give 7.47 ppm/C. From -40 to 20 C the model is 0.1 to 0.25 mV high, from 50 to 115 C it is 0.05 to 0.14 mV low, and the difference grows to 0.37 mV at 125 C.
+The model's VREF differs from the transistors' by at most 0.374 mV (vref_err_mv), at 125 C, against the limit of 1 mV of the row model_vref. The model's box TC is 8.45 ppm/C, where the transistors give 7.47 ppm/C. From -40 to 20 C the model is 0.1 to 0.25 mV high, from 50 to 115 C it is 0.05 to 0.14 mV low, and the difference grows to 0.37 mV at 125 C.
 
-- The model holds dC at its 27 C value. In a separate DC sweep of the closed loop, dC fell from -0.008 mV at -33 C to -0.072 mV at 117 C. Through the offset gain this accounts for about 0.05 mV of the cold difference and 0.12 mV of the hot one.
+- The model holds dC at its 27 C value. In a separate DC sweep of the closed loop, whose run is not recorded, dC fell from -0.008 mV at -33 C to -0.072 mV at 117 C. Through the offset gain this accounts for about 0.05 mV of the cold difference and 0.12 mV of the hot one.
 - The rest of the cold difference, about 0.2 mV, is not traced yet. The VBE and resistor fits miss by far less.
-- At 125 C the Q6 term is 4.75 mV and depends on beta6, whose Arrhenius fit misses the unit's beta by up to 4 %.
+- At 125 C the Q6 term is 4.75 mV and depends on beta6, whose Arrhenius fit misses the unit's beta by up to 4 %. The bench does not print that misfit, and the run that gave it is not recorded.
 
-The model's Q6 term at 125 C is 4.75 mV at 59 uA of Q6 collector current. With the comparison of the tc bench (Q6's bases held at its emitter) the transistors lose 5.09 mV at 125 C.
+The model's Q6 term at 125 C is 4.75 mV at 59 uA of Q6 collector current (q6_collector_125c_ua). With the comparison of the tc bench (Q6's bases held at its emitter) the transistors lose 5.09 mV at 125 C. The model bench does not sweep without Q6, and the tc run that gave the 5.09 mV is not recorded.
 
 ## Curvature window
 
-Scaling the model's Q6 term and taking the box TC of its VREF at tt gives:
+Scaling the model's Q6 term and taking the box TC of its VREF at tt gives the table below. The model is the one fitted in the run above. No committed code scales the term, and the run that made this table is not recorded.
 
 | Q6 term at 125 C (mV) | 0 | 2.4 | 3.3 | 3.8 | 4.75 | 5.7 | 6.7 | 7.6 |
 |---|---|---|---|---|---|---|---|---|
 | Box TC (ppm/C, model) | 24.7 | 13.9 | 9.8 | 7.9 | 8.5 | 10.2 | 13.6 | 18.2 |
 
-The row model_q6_term therefore holds the term from 3.5 to 6.0 mV. The window of 1 to 3 mV that the architecture's Curvature section gives was set before the leakage rise of the Q1 array was found, and in the model it would leave 12 to 20 ppm/C at typical.
+The row model_q6_term therefore holds the term from 3.5 to 6.0 mV. A term sized for the concave bow alone is too small, because the collector-substrate leakage of the Q1 array lifts the hot end as well. At 2.4 mV the model leaves 13.9 ppm/C at typical, and 24.7 ppm/C without the term.
 
 ## Planted fault
 
-fault_circuit_model splits the emitter string as 2 units of R2 and 22 of R3, instead of 1 and 23, in the table of `scripts/gen_core_array.py` that types out the resistor rows and drives the layout. The PTAT share is unchanged, but the foot node X ends 4 % lower. The model then gives a Q6 term of 2.63 mV at 125 C, outside the window, and still agrees with the transistors within 0.47 mV.
+fault_circuit_model splits the emitter string as 2 units of R2 and 22 of R3, instead of 1 and 23, in the table of `scripts/gen_core_array.py` that types out the resistor rows and drives the layout. The PTAT share is unchanged, but the foot node X ends 4 % lower. The model then gives a Q6 term of 2.63 mV at 125 C, outside the window, and still agrees with the transistors within 0.47 mV. Both figures are from the model bench on the patched tree, and that run is not recorded.
 
 ## Records
 

@@ -12,13 +12,13 @@ The pair works in weak inversion (about 5 nA/sq at 27 C) on a 2 uA PTAT tail, so
 | M2 | sg13_hv_pmos | 200u/1u | 20 | TAIL | gate INN, drain D2 |
 | two dummies | sg13_hv_pmos | 10u/1u | 1 | TAIL | all terminals on TAIL, one at each end |
 
-The pair loads C2 with about 0.24 pF (tt, schematic, deck `cin_tt`).
+The pair loads C2 with about 0.24 pF (tt, schematic, scratch deck `cin_tt`, not kept in the repository, recorded with commit 5ee82e8).
 
 ## OTA
 
-The OTA is a plain two-stage Miller amplifier. The NMOS mirror ML1/ML2 loads the pair, D1 is the first-stage output, and MN2 with the PMOS source MP2 (4 uA) is the second stage. MN2 is three loads wide at three times their current, so D1 balances at D2's level and the systematic offset stays small. Compensation is an 8 pF MIM capacitor with a 40 kohm rppd zero resistor. The extracted core carries about 450 fF of wiring on each collector node, which puts a pole near 1.3 MHz on C1, and with the first 20 kohm the main loop kept only 44.2 deg at ff_hot (loop bench, extracted core); 40 kohm gives 55.6 deg there.
+The OTA is a plain two-stage Miller amplifier. The NMOS mirror ML1/ML2 loads the pair, D1 is the first-stage output, and MN2 with the PMOS source MP2 (4 uA) is the second stage. MN2 is three loads wide at three times their current, so D1 balances at D2's level and the systematic offset stays small. Compensation is an 8 pF MIM capacitor with a 40 kohm rppd zero resistor. The extracted core carries about 450 fF of wiring on each collector node, which puts a pole near 1.3 MHz on C1, and with the first 20 kohm the main loop kept only 44.2 deg at ff_hot (loop bench, extracted core, recorded with commit 3614f3b). 40 kohm gives 55.6 deg there (loop bench in the whole CI run on commit 6dd2435, extracted core).
 
-The core's gain from VREF to C1 - C2 is only about 0.36 V/V (scratch deck at tt, schematic), so the loop crosses near 170 kHz with 8 pF and keeps a slew rate of 0.25 V/us at D1. An earlier cut of this cell fed only 1/16 of the pair current to a clamped high-impedance node. It met its own block decks with a stand-in core of gain 1 to 10, but in the macro it could not follow the start-up kick and the loop relaxed (see the design failure notes).
+The core's gain from VREF to C1 - C2 is only about 0.36 V/V (scratch deck at tt on the first core, schematic, not kept in the repository), so the loop crosses near 170 kHz with 8 pF and keeps a slew rate of 0.25 V/us at D1. An earlier cut of this cell fed only 1/16 of the pair current to a clamped high-impedance node. It met its own block decks with a stand-in core of gain 1 to 10, but in the macro it could not follow the start-up kick and the loop relaxed (see the design failure notes).
 
 | Mode | HOLD | SHORT | PRESET | State |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ In calibration the OTA is an uncompensated preamplifier whose output is compared
 
 The Miller capacitor keeps its normal-mode voltage through the calibration. Its OUT side opens with HOLD and its D1 side moves onto D2 with SHORT, so neither plate floats at a level that junction leakage could move at 125 C. The OUT side closes again at the last edge, together with the second stage, so D1 lands on its closed-loop level from the capacitor's stored voltage. The hold switch follows HOLD through an RC of about 40 ns (1 Mohm, 37 fF), so it opens after the Miller switch at entry and closes some 40 ns after the second stage is back at the hand-back. By then OUT has settled on the capacitor's voltage, which is the held gate's level. COUT (96 fF) brings OUT to the capacitance that the latch's balance assumes.
 
-The hand-back therefore no longer depends on VLREF matching the closed-loop gate (VLREF sits 32 mV above it at tt and 68 mV at ff_hot).
+The hand-back therefore no longer depends on VLREF matching the closed-loop gate (VLREF sat 32 mV above it at tt and 68 mV at ff_hot on the schematic with the first core, in runs that are not recorded).
 
 ### OTA ports
 
@@ -55,7 +55,7 @@ The hand-back therefore no longer depends on VLREF matching the closed-loop gate
 
 The reference current is VREF over a 3.4 Mohm rhigh. A small amplifier holds the resistor's top at VREF, and the current is mirrored from MREF, 64 units of 0.5u/4u, to binary sources of 1 to 32 units. A set bit steers its source into D1, a clear bit into D2, and one fixed unit always goes to D2. Code 32 thus puts 32 units on each side, and a higher code moves OUT down, like a higher INN. One more unit goes into D2 during the trials only (while SHORT is high) and is dumped to VSS otherwise. It sets the tried code half a step lower, so the SAR, which keeps the highest code whose trial still asks for more, ends on the code nearest to zero offset, and the residual is within half a step plus the DAC's non-linearity at that code (see the design failure note on the major carry). The step at the input is 2 Iu/gm of one pair device. Since both Iu and the PTAT tail come from rhigh, the step is VREF times a ratio of like resistors. The start-up device MSTART conducts only while the resistor's top is a threshold below VREF, and its current also ends in the resistor.
 
-The resistor was 4.1 Mohm in the first circuit, which gave a step of 0.288 mV at tt and 0.254 mV at ff_hot against the 0.28 to 0.40 mV window. At 3.4 Mohm the step is 1.2 times larger at every corner (see the results).
+The resistor was 4.1 Mohm in the first circuit, which gave a step of 0.288 mV at tt and 0.254 mV at ff_hot against the 0.28 to 0.40 mV window (step bench, schematic, in runs that are not recorded). At 3.4 Mohm the step is 1.2 times larger at every corner (see the results).
 
 The reference amplifier is a cell of its own (`dacamp`), and `trimdac` holds it and the rest of the DAC (`dacbank`). The loop bench wires the two cells individually and breaks the reference loop between RT and the amplifier's input. Code bits 0 to 4 and the controls go through `upshift` cells. Bit 5 passes an inverter on VDDD first and is taken from OUTB, so that with VDDD off the DAC sits at code 32 and the OTA in normal mode.
 
@@ -85,7 +85,7 @@ In cal and cal_known the residual and the code are read in windows that start at
 
 ## Results
 
-Every figure below is from the schematic, one bench at one corner with `signoff sim signoff/hokan.toml BENCH --corner CORNER --samples 0 -j 1`, with this OTA and trim DAC around the first core (rhigh ratio resistors, 32 Q2 units, nulling resistor 20 kohm), before the core was rebuilt and drawn. The figures of the macro with the rebuilt, extracted core are in the README. The powerup runs add `--at vdd=` at the corner's own supply.
+Every figure below is from the schematic, one bench at one corner with `signoff sim signoff/hokan.toml BENCH --corner CORNER --samples 0 -j 1`, recorded with commit 5290182. The cells were those of that commit, that is the OTA and the trim DAC before the rounding unit, around the first core (rhigh ratio resistors, 32 Q2 units, nulling resistor 20 kohm), before the core was rebuilt and drawn. The figures of the macro with the rebuilt, extracted core are in the README. The powerup runs add `--at vdd=` at the corner's own supply.
 
 | Figure | Window | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -104,7 +104,7 @@ Every figure below is from the schematic, one bench at one corner with `signoff 
 
 The cal_known runs were made before the Miller switch was split into halves, which touches only the entry and hand-back edges and not the code. At ss_cold the offset at code 32 is within a few uV of zero, so code 31 and 32 are equally right and the residual is one step. The main loop's margin was 79.1 deg at tt in the first circuit without wire loads and is 78.1 deg with them.
 
-The powerup bench on the committed cells gives the figures below. At ff_hot it stops in the solver during the supply ramp (see the design failure notes), so the ff_hot column is from the previous commit of `cells/ota.spice`, which differs only in the Miller switch being one device on HOLD rather than two halves.
+The powerup bench on the cells of commit 5290182 gives the figures below. At ff_hot it stopped in the solver during the supply ramp (see the design failure notes), so the ff_hot column is from `cells/ota.spice` of commit 63e54e0, which differs only in the Miller switch being one device on HOLD rather than two halves.
 
 | Figure | Limit | tt | ss_cold | ff_hot (previous commit) |
 |---|---|---|---|---|
@@ -114,7 +114,7 @@ The powerup bench on the committed cells gives the figures below. At ff_hot it s
 | gate_droop_mv | | 0.79 | 0.89 | 0.88 |
 | code | | 32 | 31 | 32 |
 
-The decision threshold below was taken with `make threshold` (tt and ff_hot) and `python3 scripts/threshold.py ss_cold` on the rebuilt core with the rounding unit, cal_known at each corner, extracted core and schematic blocks. The threshold lies between the last offset at code 33 that gave code 32 and the first that gave 33, and the ideal is minus half a step.
+The decision threshold below was taken with `make threshold` (tt and ff_hot) and `python3 scripts/threshold.py ss_cold` on the rebuilt core with the rounding unit, cal_known at each corner, extracted core and schematic blocks, recorded with commit 18cc53a. The threshold lies between the last offset at code 33 that gave code 32 and the first that gave 33, and the ideal is minus half a step.
 
 | Corner | Code 32 up to (mV) | Code 33 from (mV) | Ideal, minus half a step (mV) | Threshold from the ideal (mV) |
 |---|---|---|---|---|
@@ -122,4 +122,4 @@ The decision threshold below was taken with `make threshold` (tt and ff_hot) and
 | ss_cold | -0.2056 | -0.1307 | -0.1807 | -0.025 to +0.050, middle +0.013 |
 | ff_hot | -0.2038 | -0.1789 | -0.1540 | -0.050 to -0.025, middle -0.037 |
 
-At ss_cold three of the eight runs stopped at their initial operating point in every one of their five tolerances (known offsets of +0.2115, +0.2615 and +0.3 mV), so its interval is three points wide. The threshold lies within 0.05 mV of the ideal at every corner, with the upper edge of the ss_cold interval and the lower edge of the ff_hot interval at 0.05 mV. The table taken on the first core before the rounding unit, with the ideal at 0 mV, gave -0.020, 0.000 and -0.037 mV.
+At ss_cold three of the eight runs stopped at their initial operating point in every one of their five tolerances (known offsets of +0.2115, +0.2615 and +0.3 mV), so its interval is three points wide. The threshold lies within 0.05 mV of the ideal at every corner, with the upper edge of the ss_cold interval and the lower edge of the ff_hot interval at 0.05 mV. The table taken on the first core before the rounding unit, with the ideal at 0 mV, gave -0.020, 0.000 and -0.037 mV (recorded with commit 5290182).

@@ -4,7 +4,7 @@ The SAR is the macro's only logic. It waits for POK, isolates the OTA from the f
 
 ## Operation
 
-One clock cycle is 1 us. RST_N resets every flip-flop asynchronously. POK is synchronised by two flip-flops, and the sequence below counts edges from the one at which the synchronised POK goes high (edge 0).
+One clock cycle is 1 us. RST_N resets every flip-flop asynchronously. The wait after POK is 2 cycles of synchroniser and 12 of settling. The sequence below counts edges from the one at which the synchronised POK goes high (edge 0).
 
 | Edge | Phase | Action |
 |---|---|---|
@@ -21,7 +21,7 @@ Here k runs from 0 (bit 5) to 5 (bit 0). The comparator result is sampled at the
 
 DONE therefore rises 34 cycles after the synchronised POK, which is the 36th rising CLK edge after POK rises when the first edge that samples POK high is counted as edge 1. After DONE the code and DONE hold until RST_N falls, and POK is ignored.
 
-Two cases are not fixed by the architecture, and we chose as follows:
+Two cases need a rule of their own, and we chose as follows:
 
 - A loss of the synchronised POK at any time before DONE (settling wait, entry, steps or the first hand-back edge) returns the machine to idle with code 32 and hold, short and preset low. It restarts when POK comes back.
 - No reset synchroniser is used on RST_N. After release every flip-flop either stays in its reset state or samples POK, so recovery timing on RST_N cannot corrupt the state.
@@ -109,15 +109,17 @@ Inputs enter through one `sg13g2_buf_1` each on VDDD, then an adc_bridge. The lo
 Notes on these settings:
 
 - The input threshold is a single fixed number at half of the lowest VDDD (1.08 V). The bridges cannot follow VDDD, and the receivers give rail-to-rail edges, so one threshold serves 1.08 to 1.32 V. We leave no unknown band because an X on clk reaches Icarus as two rising edges (0 to x, then x to 1).
-- The dac_bridge high level is fixed at 1.2 V, within 0.12 V of VDDD at every corner. It only drives the gates of the output buffers. The quiet VDDD current of our bench, cell included, is about 3 nA at 1.2 V and 13 nA at 1.32 V, where the output buffers' PMOS see only 0.12 V of gate drive to turn off.
+- The dac_bridge high level is fixed at 1.2 V, within 0.12 V of VDDD at every corner. It only drives the gates of the output buffers. The quiet VDDD current of the cell bench, cell included, was about 3 nA at 1.2 V and 13 nA at 1.32 V (recorded with commit 5ee82e8), where the output buffers' PMOS see only 0.12 V of gate drive to turn off.
 - `$ROOT` is replaced by the repository root by the sign-off tool. A deck run by hand needs a copy of the cell with the path filled in.
 - `ivlng` is given by name. d_cosim looks it up in ngspice's library directory, fixed when ngspice was built (`/usr/local/lib/ngspice` on our machines), and ivlng.so finds `libvvp.so` and `ivlng.vpi` there too. The cell therefore carries no absolute path, but it needs an ngspice built with that library directory.
 - d_cosim vectors are MSB first, so `d_in[0]` is `in[3]` (cmp) and `d_out[0]` is `out[11]` (done).
-- LCLK passes through the input receiver, the bridges, the d_cosim delay and its driver, so it follows CLK by about 6 ns where the kit NOR2B that made it before took about 1 ns. Both of its edges are far from the compare edge and the latch's decision window.
+- LCLK passes through the input receiver, the bridges, the d_cosim delay and its driver, so it follows CLK by about 6 ns where the kit NOR2B that made it before took about 1 ns (runs not recorded). Both of its edges are far from the compare edge and the latch's decision window.
 
 ## Verification
 
 We checked the RTL alone in Icarus with an edge-by-edge reference of all outputs, and the cell in ngspice at typical with the kit standard cells. The comparator stand-in fires on CLK AND LATCH_EN and returns cmp high while the code is at most a target code.
+
+The rows marked RTL and the testbench figures are from `bash benches/sar/run.sh` on commit e2cc7b6. The other rows are from a cell bench in ngspice that is not kept in the repository, recorded with commit 5ee82e8, before the latch clock gate moved into the RTL and the controls into the state register. No later run of them is recorded.
 
 | Check | Result |
 |---|---|
@@ -137,7 +139,7 @@ We checked the RTL alone in Icarus with an edge-by-edge reference of all outputs
 ## Hazards and failures met
 
 - Every deck must hold RST_N low at time zero. The RTL has no initial blocks, so without a reset the state stays X and the dac_bridge drives its 0.6 V unknown level. We saw exactly this when RST_N started high.
-- A latch clock of CLK AND latch_en carried a short pulse at every e0 edge after a compare, because latch_en falls one clock-to-output delay after CLK rises (3.4 ns in the co-simulation), and that pulse once flipped the SR latch while the SAR sampled it (doc/failures.md). The gate is now !CLK AND latch_en: the latch evaluates on the falling edge in the middle of the compare cycle, and latch_en changes only while CLK is high, when the gate's output is low anyway.
+- A latch clock of CLK AND latch_en carried a short pulse at every e0 edge after a compare, because latch_en falls one clock-to-output delay after CLK rises (3.4 ns in the cell bench, recorded with commit 5ee82e8), and that pulse once flipped the SR latch while the SAR sampled it (doc/failures.md). The gate is now !CLK AND latch_en: the latch evaluates on the falling edge in the middle of the compare cycle, and latch_en changes only while CLK is high, when the gate's output is low anyway.
 - XSPICE lowers trtol to 1 when A devices are present, which made the cell bench about three times slower. `set xtrtol=7` before `run` restores the normal value and left every result unchanged.
 - Icarus 13 evaluates `$isunknown` of a concatenation as true inside a condition even when every bit is known. Our testbench counts unknown outputs with `^{...} === 1'bx` instead.
 - Verilator's lint warns that the port name `short` is a C++ keyword (SYMRSVDWORD). The wrapper keeps it off the co-simulation interface.

@@ -15,13 +15,13 @@ The SAR logic (module `sar` with its latch-clock gate `sar_clock_gate`) is taken
 
 Yosys reads the SystemVerilog through its built-in slang frontend (`SYNTH_HDL_FRONTEND = slang`) and maps for area. The platform's own scripts then floorplan, place, build the clock tree, route and extract with OpenRCX. The make target is the final report (`6_report.log`), so the GDS merge and the flow's `make lvs` are not run.
 
-The run described below gave 24 flip-flops, one latch and 118 multi-input cells, with 11 clock buffers and 20 repair buffers. That is 2647 um2 of cells.
+The run on the current RTL (results below) gives 21 flip-flops. The earlier run recorded with commit 6dd2435 gave 24, because the controls were not yet bits of the state register. That run had one latch and 118 multi-input cells, with 11 clock buffers and 20 repair buffers, 2647 um2 of cells in all. The other cell counts and the cell area of the current run were not recorded.
 
 ## Floorplan
 
-- The core utilisation is 35 %, which gave a core of 81.6 x 79.4 um (21 rows). The die is 116.9 um square, because the platform's power ring on TopMetal1 and TopMetal2 needs the 17.5 um core margin.
+- The core utilisation is 35 %, which gave a core of 81.6 x 79.4 um (21 rows) in the run recorded with commit 6dd2435. The die was 116.9 um square there, because the platform's power ring on TopMetal1 and TopMetal2 needs the 17.5 um core margin.
 - The stock power grid is used: Metal1 rails and TopMetal1 and TopMetal2 stripes.
-- Pins are placed on the top and bottom edges only. The Metal1 rails meet the ring on the left and right through a via stack in every row. A clk pin placed among them kept one Metal3 spacing error (clk against VDD) until the router's 16th iteration, which added more than two minutes. With the pins moved, the router was clean after its fourth iteration.
+- Pins are placed on the top and bottom edges only. The Metal1 rails meet the ring on the left and right through a via stack in every row. A clk pin placed among them kept one Metal3 spacing error (clk against VDD) until the router's 16th iteration, which added more than two minutes. With the pins moved, the router was clean after its fourth iteration. Neither trial run is recorded.
 - Tracks use pitches of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, which is the cells' site grid. The global router's layer adjustment is 0.3.
 - Fill uses `sg13g2_fill_1` and `sg13g2_fill_2` only. The flow fills after detailed routing, and the decap cells' inner Metal1 could meet the routes.
 - The clock tree is built with clusters of at most 8 sinks, because the Liberty fanout limit of 8 applies to the clock nets too, and a buffer distance of 100 um.
@@ -56,19 +56,19 @@ The flow loads both corners into one session, and its reports give only the wors
 
 ## Results
 
-The figures below are from `NUM_CORES=1 signoff sim signoff/hokan.toml sar_flow --corner tt -j 1 --out /tmp/flow_sim`, working tree on 2026-12-25. They are figures of the synthesised and routed logic. The violation count is from the flow's own reports, and the slacks are from OpenSTA on the flow's routed netlist with its OpenRCX parasitics of the routed layout.
+The figures below are from `NUM_CORES=2 python3 scripts/sar_flow.py` on commit e2cc7b6, the current RTL. They are figures of the synthesised and routed logic. The violation count is from the flow's own reports, and the slacks are from OpenSTA on the flow's routed netlist with its OpenRCX parasitics of the routed layout.
 
 | Figure | slow | fast |
 |---|---|---|
 | worst setup slack | 0.0000 ns | 0.0000 ns |
-| worst hold slack | 0.3763 ns | 0.1293 ns |
+| worst hold slack | 0.4079 ns | 0.1423 ns |
 | bench figure | `slack_slow_ns = 0.0000` | `slack_fast_ns = 0.0000` |
 
-`route_violations = 0`. All three rows are met. The flow took 67 s of wall time and 64 s of CPU time on one thread, on a machine shared with other runs, and the whole bench 69 s. Detailed routing takes 23 s of it. We have not timed the flow on 2 threads.
+`route_violations = 0`, and all three rows are met. The run took 74 s of wall time on 2 threads.
 
 ## Notes
 
-- The worst setup slack is exactly zero at both corners because the clock gate's latch borrows. latch_en is launched by the rising edge that opens the latch, so it arrives while the latch is transparent (0.78 ns borrowed at slow, 0.44 ns at fast), and OpenSTA gives such an end zero slack. A failure would still show as a negative figure, but the setup side never shows positive margin. Apart from that end, the lowest setup slack is on the 20 ns bound from rst_n (19.04 ns at slow, 19.60 ns at fast), and the lowest on a clocked path is 399.4 ns (cmp).
-- OpenSTA infers no clock-gating check on the `sg13g2_nor2b_1` that synthesis chose for `!clk && en_latched`, because one of its inputs is inverted. The enable's timing at that gate (stable while clk is low, changing only after clk has risen there) is therefore outside both figures. A data check (`set_data_check`) from the gate's clock pin was tried, but `sta` counted it from the wrong cycle (-501 ns setup, +1000 ns hold), so it is not used.
-- The worst hold path at fast is a flip-flop holding its own value (`short`), 0.13 ns after repair with the 0.1 ns margin.
+- The worst setup slack is exactly zero at both corners because the clock gate's latch borrows. latch_en is launched by the rising edge that opens the latch, so it arrives while the latch is transparent, and OpenSTA gives such an end zero slack. A failure would still show as a negative figure, but the setup side never shows positive margin. In the run recorded with commit 6dd2435 the latch borrowed 0.78 ns at slow and 0.44 ns at fast. Apart from that end, the lowest setup slack was on the 20 ns bound from rst_n (19.04 ns at slow, 19.60 ns at fast), and the lowest on a clocked path was 399.4 ns (cmp). These paths were not reported for the run on e2cc7b6.
+- OpenSTA infers no clock-gating check on the `sg13g2_nor2b_1` that synthesis chose for `!clk && en_latched`, because one of its inputs is inverted. The enable's timing at that gate (stable while clk is low, changing only after clk has risen there) is therefore outside both figures. A data check (`set_data_check`) from the gate's clock pin was tried, but `sta` counted it from the wrong cycle (-501 ns setup, +1000 ns hold, in a trial run that is not recorded), so it is not used.
+- In the run recorded with commit 6dd2435 the worst hold path at fast was a flip-flop holding its own value (`short`), 0.13 ns after repair with the 0.1 ns margin. The path behind the 0.1423 ns of the run on e2cc7b6 was not recorded.
 - The flow's `make lvs` fails as installed and is not part of this bench.
