@@ -43,11 +43,22 @@ JOBS ?= 4
 spread tc-mismatch crossings sampling res-split leakage powerup-mismatch: deps sar extracted
 	$(PYTHON) -m hokan.records $@ --jobs $(JOBS)
 
+# The configurations run side by side, each in its own build/signoff folder, and their
+# logs are printed in turn once all have ended.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: sar extracted
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		cat $(SIGNOFF_LOGS)/$$name.log; \
+		test "$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null)" = 0 || status=1; \
 	done; exit $$status
 
 clean: sar-clean layout-clean
