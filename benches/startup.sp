@@ -11,11 +11,22 @@ CLOAD VREF 0 10p
 .param tstop={(ramp_us + 21) * 1u}
 .tran {tstop / 5000} {tstop}
 .meas tran vref_v find v(vref) at={tstop}
-.meas tran pok_vdd_v find v(vdd) when v(xdut.pok)={vdd / 2} rise=1
+* A POKL that never rises fails this measure and so the run.
+.meas tran pokl_at when v(pokl)={vddd / 2} rise=1
 
 .control
-save v(vref) v(vdd) v(xdut.pok) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.e2) v(xdut.vcore) v(xdut.q6e) v(xdut.q6c)
+save v(vref) v(vdd) v(vddd) v(pokl) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.e2) v(xdut.vcore) v(xdut.q6e) v(xdut.q6c)
 run
+
+* LOWEST VDD WITH POKL HIGH
+* Every point of the run counts, so a pulse of POKL early in the ramp sets the figure.
+let pokl_high = v(pokl) gt v(vddd) / 2
+if mean(pokl_high) gt 0
+  let pokl_vdd_v = vecmin(v(vdd) * pokl_high + vecmax(v(vdd)) * (1 - pokl_high))
+  print pokl_vdd_v
+end
+
+* HIGHEST VCE
 let vce1 = vecmax(v(xdut.c1) - v(xdut.e1))
 let vce2 = vecmax(v(xdut.c2) - v(xdut.e2))
 let vce6 = vecmax(v(xdut.q6c) - v(xdut.q6e))

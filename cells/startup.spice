@@ -9,10 +9,14 @@ XMP2 PB PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 
 * OWN START-UP
 * The pull-up is two long PMOS in series, so it draws tens of nA once the mirror has taken over.
+* SU high also tells the kick sense and POK that the bias is dead.
 XMSU1 SU1 VSS VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
 XMSU2 SU VSS SU1 VDD sg13_hv_pmos w=0.5u l=40u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
-XMSD SU NG VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u           ; copy of MN1 pulls SU down once biased
+XMSD SU NG VSS VSS sg13_hv_nmos w=16u l=4u ng=4 as=8p ad=8p ps=36u pd=36u         ; four copies of MN1, beat the pull-up at 3.6 V and -40 C
 XMSI PB SU NG VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u          ; injects from PB into NG while SU is high
+* The long pull-up lifts SU too slowly for a 10 us ramp, so SU sat near 0.3 V with the
+* bias dead. The capacitor to VDD holds SU at most of VDD until MSD discharges it.
+XCSU SU VDD cap_cmim w=10u l=10u                                                  ; 150 fF against about 25 fF on SU
 
 * BIAS OUTPUTS
 XMPO IBIAS_OTA PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
@@ -32,6 +36,8 @@ XMNE KH KB VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 * current stays small while KS moves.
 XMKA1 KA KS VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
 XMKA2 KA KS VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
+* KS has no pull-up while PB is dead and would read "no kick", so SU forces the kick on.
+XMKD KA SU VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 XMKB1 KC KA VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 XMKB2 KC KA VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 XMKI1 KB KC VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
@@ -53,12 +59,18 @@ XMCL2 CO CA VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=1p ad=1p ps=5u pd=5u
 XMCI1 VDDOK CO VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 XMCI2 VDDOK CO VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 
-* POK = VDD GOOD AND CORE UP
+* POK = VDD GOOD AND CORE UP AND BIAS UP
 XMNA1 PN VDDOK VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 XMNA2 PN KB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 XMNA3 PN VDDOK PNX VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 XMNA4 PNX KB VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-XMPI1 POK PN VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+* With the bias dead, the comparator and the kick sense float toward "good", and POK
+* rose from VDD 0.65 V. POK is therefore pulled up only by a copy of the bias current
+* and pulled down while PN or SU is high, and it draws nothing once it is high.
+XMPS PS PB VDD VDD sg13_hv_pmos w=1u l=4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u          ; 0.25 uA, off with the bias
+XMPI1 PO PN PS VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMPI3 POK SU PO VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 XMPI2 POK PN VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMPI4 POK SU VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 
 .ends startup
