@@ -23,7 +23,8 @@ XFOL VDD GATEF VREF VLREF Q6C VCORE IB_FOL 0 follower
 XSTART VDD VCORE VREF D1 IB_OTA IB_FOL IB_ISO POK 0 startup
 XISO VDD VREF VCORE IB_ISO 0 iso
 XLATCH VDD VDDD LCLK OUT VLREF POK CMP POKL 0 latch
-CLOAD VREF 0 10p
+.param cload=10p
+CLOAD VREF 0 {cload}
 .nodeset v(vref)=1.23 v(gatef)=2.21 v(gateo)=2.21 v(vcore)=1.38 v(c1)=1.17 v(c2)=1.17 v(vb)=1.04
 + v(e1)=0.48 v(e2)=0.39 v(x)=0.37 v(d1)=0.75 v(d2)=0.75
 
@@ -81,6 +82,7 @@ let pm_main_deg = ac1.pm_main_deg
 let ugf_hz = ac1.ugf_hz
 let dc_gain_db = ac1.dc_gain_db
 let dc_sign = ac1.dc_sign
-print pm_deg pm_main_deg pm_dac_deg ugf_hz dc_gain_db dc_sign ugf_dac_hz dc_sign_dac
+let cload_pf = 1e12 * @cload[capacitance]
+print cload_pf pm_deg pm_main_deg pm_dac_deg ugf_hz dc_gain_db dc_sign ugf_dac_hz dc_sign_dac
 .endc
 .end

@@ -7,16 +7,19 @@ XMB3 PB PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 XMT TAIL PB VDD VDD sg13_hv_pmos w=8u l=4u ng=2 as=4p ad=4p ps=18u pd=18u              ; 2 uA PTAT tail, pair in weak inversion
 
 * FIRST STAGE LOADS
-* Each load carries 1 uA from the pair and half the trim DAC's 0.9 uA.
-XML2 D2 D2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
-XML1 D1 D2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+* Each load carries 1 uA from the pair and half the trim DAC's 0.9 uA. The loads set
+* the 0.1 to 10 Hz noise, and their flicker noise at the input falls with the square of L.
+XML2 D2 D2 VSS VSS sg13_hv_nmos w=8u l=8u ng=1 as=4p ad=4p ps=17u pd=17u                ; 8u long, 16 uV rms at tt against 37 at 4u/2u
+XML1 D1 D2 VSS VSS sg13_hv_nmos w=8u l=8u ng=1 as=4p ad=4p ps=17u pd=17u                ; as ML2
 
 * SECOND STAGE
-* MN2 is three loads wide at three times their current, so D1 balances at D2's level.
+* MN2 has three times the loads' W/L at three times their current, so D1 balances at
+* D2's level. It stays 2u long to keep its gate capacitance off D1: at 48u/8u the
+* calibration ended two codes high at tt (0.68 mV).
 * MN2S and MP2S cut both halves off while PRESET is high, so the preset switch has
 * nothing to fight and draws no current from VLREF. In normal mode they are fully on
 * and drop a few mV.
-XMN2 OUT D1 SN2 VSS sg13_hv_nmos w=12u l=2u ng=3 as=6p ad=6p ps=26u pd=26u             ; 4.3 uA
+XMN2 OUT D1 SN2 VSS sg13_hv_nmos w=6u l=2u ng=3 as=3p ad=3p ps=14u pd=14u               ; 4.3 uA, three times a load's W/L; 2u long, because at 8u the trim ended two codes high
 XMN2S SN2 PRESETB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
 XMP2 OUT PB SP2 VDD sg13_hv_pmos w=16u l=4u ng=4 as=8p ad=8p ps=34u pd=34u             ; 4 uA, 0.5 V headroom at ss
 XMP2S SP2 PRESET VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=4p ad=4p ps=18u pd=18u
@@ -31,8 +34,8 @@ XMP2S SP2 PRESET VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=4p ad=4p ps=18u pd=18
 XMSN D1 SHORTB P VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
 XMSP D1 SHORT P VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
 XMSD P SHORT D2 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
-XRZ P Q VSS rppd w=0.5u l=80u b=0                                                        ; 40 kohm, zero near the follower pole and the C1 pole of the extracted core
-XCC Q QO cap_cmim w=73u l=73u                                                            ; 8 pF, UGF near 0.2 MHz at the core's gain of 0.36
+XRZ P Q VSS rppd w=0.5u l=120u b=0                                                       ; 60 kohm, zero near the follower pole with up to 100 pF on VREF
+XCC Q QO cap_cmim w=103.3u l=103.3u                                                      ; 16 pF, UGF near 0.1 MHz at tt, below the follower pole with 100 pF on VREF
 * Two halves in parallel, one on HOLD and one on its delayed copy, so the OUT side
 * opens only after the hold switch and closes at once.
 XMRN QO HOLDB OUT VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u

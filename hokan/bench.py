@@ -28,9 +28,13 @@ def expanded(path):
 
 def deck_text(deck, header, netlist, sar):
     """Title, then the corner's header and netlist, the kit's cells and the SAR model ahead of
-    the deck's own lines, so that their subcircuits win over the deck's copies."""
+    the deck's own lines, so that their subcircuits win over the deck's copies. A deck's
+    .param default for a name that the header sets is dropped, because ngspice keeps the
+    last definition and the run's setting would be lost."""
     title = deck.read_text().split("\n", 1)[0]
     body = expanded(deck).split("\n", 1)[1]
+    for name in re.findall(r"(?im)^\.param\s+(\w+)\s*=", Path(header).read_text()):
+        body = re.sub(rf"(?im)^\.param\s+{name}\s*=\s*\S+\s*$", "", body)
     stdcells = os.path.expandvars(spice.STDCELLS)
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{stdcells}"',
              f'.include "{sar}"', body]

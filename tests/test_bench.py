@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from hokan import modelbench, powerup
-from hokan.bench import settle_deck
+from hokan.bench import deck_text, settle_deck
 from hokan.measure import MeasureError
 from hokan.spice import ROOT, figures, final_voltages, with_options
 from hokan.tcbench import with_knob
@@ -25,6 +25,19 @@ def test_options_go_before_the_end():
     text = with_options(DECK, ".option reltol=7e-4")
     assert text.splitlines()[-2:] == [".option reltol=7e-4", ".end"]
     assert with_options(DECK, "") == DECK
+
+
+# PARAMETERS SET BY THE RUN
+
+def test_deck_default_gives_way_to_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=3.3\n.param cload=1n\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param cload=10p\n.param other=2\nC1 VREF 0 {cload}\n.end\n")
+    text = deck_text(deck, header, tmp_path / "cells.spice", tmp_path / "sar.spice")
+    assert ".param cload=10p" not in text
+    assert ".param other=2" in text
+    assert text.splitlines()[1] == f'.include "{header}"'
 
 
 # SETTLING RUN
