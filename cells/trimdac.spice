@@ -8,7 +8,7 @@ XAMP VDD VREF RT PG GA VSS dacamp
 .ends trimdac
 
 .subckt dacamp VDD VREF FB PG GA VSS
-XMTP NTB PG VDD VDD sg13_hv_pmos w=16u l=4u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u            ; 32 units, 0.18 uA, charges GA fast at start-up
+XMTP NTB PG VDD VDD sg13_hv_pmos w=32u l=16u ng=32 as=6.23p ad=6.08p ps=53.4u pd=51.8u            ; 32 units, half of MREF, 0.18 uA, charges GA fast at start-up
 XMTB NTB NTB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; tail mirror
 XMTT NT NTB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                 ; tail, same as MTB
 XMNA GA FB NT VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                   ; 4 um2, sigma(dVT) 5 mV, 0.4 % of VREF
@@ -16,6 +16,15 @@ XMNB PM VREF NT VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 XMPM PM PM VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                  ; load mirror
 XMPO GA PM VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                  ; same as MPM
 XCGA GA VSS cap_cmim w=7u l=7u                                                                         ; 74 fF, 60 deg or more with the RT pole
+
+* START-UP
+* The 192 source units put about 8 pF on PG, which MSTART's 0.14 uA took over 40 us to
+* pull down at ss_cold, so the reference was still off when the trim began. MPK pulls PG
+* down while GA is low, that is until the amplifier drives MPASS, and is off after.
+XMKU1 KU1 VSS VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u             ; long pull-up, tens of nA once GA is up
+XMKU2 KD VSS KU1 VDD sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; as MKU1
+XMKN KD GA VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                   ; holds KD low from GA near 0.7 V, far below GA's 1.8 V
+XMPK PG KD VSS VSS sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                  ; a few uA, PG down within about 2 us
 
 .ends dacamp
 
