@@ -44,15 +44,18 @@ spread tc-mismatch crossings sampling res-split leakage powerup-mismatch: deps s
 	$(PYTHON) -m hokan.records $@ --jobs $(JOBS)
 
 # The configurations run side by side, each in its own build/signoff folder, and their
-# logs are printed in turn once all have ended.
+# logs are printed in turn once all have ended. The macro takes all cores but two, the
+# core's checks and the crossings one each.
 SIGNOFF_LOGS := build/signoff-logs
+SIGNOFF_CORES ?= $(shell nproc)
 
 signoff: sar extracted
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
+		cores=1; [ $$name != hokan ] || cores=$$(( $(SIGNOFF_CORES) > 2 ? $(SIGNOFF_CORES) - 2 : 1 )); \
+		( $(SIGNOFF) run $$config -j $$cores > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

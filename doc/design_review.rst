@@ -137,7 +137,7 @@ finding that only a later corner, mismatch or layout run can cover says so.
        ss_cold with VDD 3.6 V.
      - powerup bench at ss_cold, vdd 3.6 (rows vce_hv_cold, function_hv_cold).
    * - R4
-     - The plan dropped the own script for LU.b and the wide-metal spacings, so a deck
+     - Without a script of the project's own for LU.b and the wide-metal spacings, a deck
        that misses either rule would pass a latch-up fault.
      - high
      - layout/rules.py measures both rules on the drawn core in CI (make rules), and its
@@ -244,4 +244,115 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - Each block's shortest bench at the crossings is a make target (make crossings,
        doc/records/crossings.md), and only tc and function stay in CI in
        signoff/crossings.toml.
+     - CI's wall and CPU time, printed by .ci/run (README).
+   * - S1
+     - With VDDD, CLK and RST_N up before VDD, a 1 ms ramp raised POK at VDD 0.65 to 0.85 V
+       (tt) and 0.85 to 1.16 V (ss_cold) while the bias was dead. The SAR calibrated there,
+       held code 0 after DONE and VREF ended 30 mV high. The kick's sense node had no
+       pull-up without bias, the VDD-good comparator read good with no tail current, and
+       the slow-ramp bench started its clock at 2.7 V.
+     - high
+     - POK is pulled up only by a copy of the bias current and pulled down while the
+       comparator's output or the start-up node SU says "not good"; SU (held up by a
+       capacitor to VDD until four copies of MN1 discharge it) also forces the kick on
+       while the bias is dead. The power-up on a 1 ms ramp runs the clock from the start.
+     - startup bench, pokl_vdd_v on 10, 100 and 1000 us ramps with VDDD up first (row
+       pokl_low_vdd, at least 2.75 V, every corner); powerup_slow clocked from the start
+       (rows function_slow_ramp, trim_vdd_slow_ramp, code_slow_ramp against the 10 us
+       ramp's code, every corner).
+   * - S2
+     - The isolation source follows rhigh and the core rppd. With rhigh at 1700 ohm/sq and
+       rppd typical at -40 C and 3.0 V, VCORE fell to 0.62 V, Q1 and Q2 saturated and VREF
+       moved 10 mV.
+     - high
+     - Isolation source from 16 to 20 uA at tt.
+     - make res-split (doc/records/res_split.md): the power-up with rhigh and rppd at
+       opposite ends of their ranges, both ways, at -40 C and 3.0 V and at 125 C and
+       3.6 V.
+   * - S3
+     - Phase margin at tt fell to 23 deg at 1 nF and 2.4 deg at 100 nF, and the datasheet
+       advised a large decoupling capacitor on VREF.
+     - high
+     - Miller capacitor from 8 to 16 pF and nulling resistor from 40 to 60 kohm, so the
+       follower's pole stays above the crossover with up to 100 pF on VREF. The datasheet
+       states 100 pF as the largest load and advises no decoupling beyond it.
+     - loop bench at cload 100 pF (row stability_cload_max, at least 45 deg, every
+       corner), beside the 10 pF row stability.
+   * - S4
+     - gmin at 1e-11 put about 11.7 pA on every junction, more than half of the modelled
+       collector-substrate leakage at 100 C, and the tc moved with it (7.47 against
+       8.86 ppm/C at tt); the sweep without Q6 gave no value.
+     - medium
+     - gmin at ngspice's default of 1e-12. The tc bench's DC sweeps run at reltol 1e-4
+       (at 1e-3 a fresh operating point landed 1 mV off and the box TC read 8.86 instead
+       of 9.04 ppm/C; 1e-4, 1e-5 and 1e-6 agree). Q6 stays at 48 units: with the device's
+       own leakage its term at 125 C is 4.70 mV (model bench at tt), inside the row's
+       window of 3.5 to 6 mV.
+     - tc rows at every corner and crossing with the sweeps without Q6 giving values;
+       make leakage (doc/records/leakage.md): tc at tt with ibcip and ibcnp scaled by 0.5
+       and 3.
+   * - S5
+     - 37.2 uV rms from 0.1 to 10 Hz at tt, 85 % of it from the 4u/2u first-stage loads.
+     - medium
+     - Loads of 8u/8u, the second stage's NMOS at three times their W/L.
+     - noise bench at tt (row noise_own, at most 20 uV rms); stability rows on the
+       extracted core.
+   * - S6
+     - The trim DAC's 2 um2 units gave a carry-step sigma of 0.50 LSB at tt and 0.66 LSB
+       when cold (hand calculation).
+     - medium
+     - Units of 1u/16u (16 um2), the amplifier's tail mirror scaled with them, and a
+       start-up pull-down on PG while the amplifier's output is low, because the 8 pF that
+       the units put on PG kept the reference off for over 40 us at ss_cold.
+     - dac_carry bench, the DAC alone over 30 mismatch samples at ss_cold (row dac_carry,
+       sigma at most 0.25 LSB): 0.193 LSB, against 0.647 LSB with the 2 um2 units (same
+       bench on the earlier cell, 0.490 LSB at tt).
+   * - S7
+     - The SAR's default branch was empty and hold, short and preset were flops of their
+       own, so after a VDDD dip without RST_N it could sit in CALIBRATED with the loop open.
+     - medium
+     - The controls are bits of the state register, the 55 illegal codes lead to IDLE at
+       the next edge, and IDLE reloads the code and counters. RST_N is still required after
+       any loss of VDDD, because a corrupted code cannot be told from a good one.
+     - sar_tb (rows sar_bench and sar_cases): every illegal code forced at every phase and
+       after DONE, and corrupted counters, 202 cases; sar_reset; sar_flow.
+   * - S8
+     - VREF overshoots by up to 0.4 V before DONE on a fast ramp (1.64 V at cross_cold).
+     - medium
+     - Stated in the datasheet as a rating of VREF before DONE (at most 500 mV above its
+       final value); the chip keeps its reference switch open until DONE.
+     - row overshoot (powerup overshoot_mv, at most 500 mV) at every corner and crossing.
+   * - S9
+     - `make` ran only the SAR build, because the included files set the default goal.
+     - low
+     - `all` is the first target; the main job runs the power-up at tt and 3.3 V only and
+       writes its plot under build/.
+     - `make` on a fresh clone.
+   * - S10
+     - The published figures came from an older commit, several notes disagreed, and some
+       figures named no run.
+     - medium
+     - The README and datasheet quote one clean-clone CI run; every note names its runs.
+     - README, datasheet.
+   * - S11
+     - hokan/powerup.py had no tests; the tc sweep, the unit and resistor fits, the beta
+       fit and the offset gain had none that a swap or a factor of 2 would fail.
+     - medium
+     - Known-answer tests in tests/test_powerup.py, tests/test_tcbench.py,
+       tests/test_model.py and tests/test_measure.py. They found that a column that is not
+       a finite number still gave power-up figures; the figures now refuse it.
+     - pytest in CI.
+   * - S12
+     - The record targets ended 0 on tables with "no value", and an empty configuration
+       list passed `make signoff`.
+     - medium
+     - Every record writes its table and then fails when a figure has no value; `make
+       signoff` fails without a configuration.
+     - make crossings, tc-mismatch and the other record targets.
+   * - S13
+     - The power-up and the calibration over mismatch were 80 % of CI's CPU.
+     - medium
+     - The spread row reads VREF from the calibration-only bench, so the power-up no longer
+       runs over mismatch in CI (make powerup-mismatch records it), and the configurations
+       run side by side.
      - CI's wall and CPU time, printed by .ci/run (README).
