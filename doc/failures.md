@@ -122,3 +122,31 @@ Two others were tried and dropped:
 
 - A tc calibration with VDD already at its level, as in the cal bench, saved only 8 s of the 103 s at tt, while the model bench's trim deck then took 68 s instead of 11 s to converge from that state.
 - The truncation-error factor of the transient runs (xtrtol) was raised from 7 to 10 in one whole run (commit ae3bfd0). A single calibration at tt took a fifth fewer time points with the same offset, but 12 of the 30 power-ups at tt were repeated instead of 2 (the one we opened for a reversed latch decision), and the repeats run at reltol 1e-4. That whole run took 203.6 minutes of CPU, so the factor went back to 7.
+
+## Operating point with Q6 turned off, at gmin 1e-12
+
+With gmin at ngspice's default the sweep without Q6 again gave no value at tt: its operating point at 27 C landed 1.0 mV above the state that the knob sweep had reached (tc bench at tt, extracted core). The two solutions differed by 0.7 mV across the nulling resistor RZ, which carries no current in DC, so the fresh solution had stopped within the transient's reltol of 1e-3 (0.7 mV at 0.7 V). At reltol 1e-4 the same deck landed within 20 nV of the continued state, and the sweep with Q6 gave 9.040 ppm/C at 1e-4, 1e-5 and 1e-6 against 8.859 ppm/C at 1e-3. The tc bench's DC decks now run at reltol 1e-4 and a repeat tightens it. At 1e-5 the fresh operating point failed in gmin stepping instead, so 1e-4 is kept.
+
+## Trim DAC tail mirror left at the old units
+
+With the DAC units at 1u/16u, the reference amplifier's tail source MTP still had the old 0.5u/4u units, so it carried the whole reference current instead of half. The DAC loop's crossover moved from 1.8 to 3.8 MHz and its margin at ss_cold fell from 71 to 62 deg (loop bench, extracted core). MTP is now 32 units of the new size.
+
+## Trim DAC reference off for 40 us at ss_cold
+
+The larger DAC units put about 8 pF of gate on PG. At start-up only MSTART pulls PG down, with about 0.14 uA through RREF, so PG fell by 19 mV/us and the reference was still off at the end of the loop bench's 40 us settling run at ss_cold (GA 0.25 V, RT 0.47 V). The bench's operating point then landed on VREF 0.877 V. A start-up pull-down (MPK, 1u/20u) now pulls PG while the amplifier's output GA is low and is held off by GA once the reference runs; the loop bench at ss_cold gives 70.6 deg with the reference up.
+
+## POK start-up node stuck at 3.6 V and -40 C
+
+The first fix of the power-good flag used the start-up node SU as its "bias dead" signal. At ss_cold with VDD at 3.6 V, SU settled at 1.63 V with the bias running, because the two long pull-ups then carried more than the single copy of MN1 could sink. SU kept the kick on, D1 was held low and VREF ran away to 2.28 V with the follower gate at VDD (powerup and startup benches, ss_cold at 3.6 V). MSD is now four copies of MN1, and SU falls to ground once the bias runs at every corner.
+
+## Step bench operating point at ss_cold
+
+With gmin at 1e-12 and the 16 pF Miller capacitor, the step bench's operating point from the node voltages of an 80 us power-up failed at ss_cold in gmin stepping, source stepping and the transient operating point, at every rerun tolerance, although those node voltages were settled. The bench now stays in one transient: a 10 us ramp, code 31 to 80 us and code 33 after, with the input difference averaged over 5 us before the change and 25 to 30 us after it. It gives 0.351, 0.367 and 0.307 mV at tt, ss_cold and ff_hot, as the DC bench did before.
+
+## A run's setting lost to the deck's default
+
+The loop bench's load became `.param cload=10p` so that a row can run it at other loads. The command benches put the corner's header, which carries the run's settings, ahead of the deck, and ngspice keeps the last definition of a parameter, so every run measured 10 pF whatever the row asked. The bench runner now drops a deck's `.param` line for a name that the header sets, and the loop bench prints cload_pf.
+
+## Second-stage NMOS at 8 um
+
+With the 8u/8u loads, a second-stage NMOS of three 16u/8u fingers kept the first stage balanced in DC, but the trim then ended two codes high at tt (code 34, 0.68 mV of residual offset, cal bench, extracted core) and one code high with 24u/8u (code 33, 0.30 mV). The cause was not traced; the long device adds a large gate capacitance on D1, the node that the trials preset and release. MN2 stays 2 um long at three times a load's W/L, which gives code 32 and 0.04 mV.
