@@ -434,17 +434,18 @@ def leakage_header(header, scale, folder):
     line = re.search(r"(?m)^\.lib \S+/cornerHBT\.lib (hbt_\w+)$", header)
     if not line:
         raise MeasureError("the header has no HBT corner line")
-    text = Path(models, "sg13g2_hbt_mod.lib").read_text()
+    # The kit's model files carry Latin-1 characters (a micro sign) in comments.
+    text = Path(models, "sg13g2_hbt_mod.lib").read_text(encoding="latin-1")
     text, count = re.subn(rf"(?im)^(\+\s*(?:{'|'.join(LEAK_PARAMETERS)})\s*=\s*')([^']*)'",
                           lambda m: f"{m[1]}({m[2]})*{scale}'", text)
     if count < len(LEAK_PARAMETERS):
         raise MeasureError("the HBT model file no longer has ibcip and ibcnp")
-    (folder / "sg13g2_hbt_mod.lib").write_text(text)
-    corner = Path(models, "cornerHBT.lib").read_text()
+    (folder / "sg13g2_hbt_mod.lib").write_text(text, encoding="latin-1")
+    corner = Path(models, "cornerHBT.lib").read_text(encoding="latin-1")
     if ".include sg13g2_hbt_mod.lib" not in corner:
         raise MeasureError("cornerHBT.lib no longer includes sg13g2_hbt_mod.lib")
     corner = corner.replace(".include sg13g2_hbt_mod.lib", f".include {folder / 'sg13g2_hbt_mod.lib'}")
-    (folder / "cornerHBT.lib").write_text(corner)
+    (folder / "cornerHBT.lib").write_text(corner, encoding="latin-1")
     return header[:line.start()] + f".lib {folder / 'cornerHBT.lib'} {line[1]}" + header[line.end():]
 
 
