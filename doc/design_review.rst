@@ -96,8 +96,9 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - The curvature term had the wrong sign for npn13G2, whose beta falls with
        temperature.
      - high
-     - The beta bench fits dEG (-52 meV at tt), and the bases of Q1, Q2 and Q6 hang on VB
-       so the base-current term adds.
+     - The beta bench fits dEG (-52 meV at tt), and the term is taken from base current so
+       that it adds. The bases of Q1 and Q2 hang on VB; Q6's base was first on VB too and
+       now sits on the foot node X of the emitter string (L1).
      - beta bench (deg_mev, deg_sign); tc bench at tt with and without Q6 (tc and
        tc_no_q6).
    * - O4

@@ -1,6 +1,8 @@
+import importlib.util
 import math
 import random
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy
 
@@ -9,9 +11,15 @@ from hokan.measure import BOLTZMANN_EV, KELVIN, MeasureError
 T0 = 27.0  # C, reference temperature of every fitted law
 
 # CORE
-Q1_UNITS = 192
-Q2_UNITS = 48
-Q6_UNITS = 48
+# The unit counts are those that scripts/gen_core_array.py types into the array and that
+# the layout script draws, read from the generator so that the model follows a change.
+_GENERATOR = Path(__file__).resolve().parent.parent / "scripts" / "gen_core_array.py"
+_spec = importlib.util.spec_from_file_location("gen_core_array", _GENERATOR)
+_generator = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(_generator)
+Q1_UNITS = _generator.HBT_COUNTS["q1"]
+Q2_UNITS = _generator.HBT_COUNTS["q2"]
+Q6_UNITS = _generator.HBT_COUNTS["q6"]
 MID_CODE = 32
 CODES = range(64)
 RESISTORS = ("rc1", "rc2", "r1", "r2", "r3", "r0", "rt", "rb")

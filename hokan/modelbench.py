@@ -4,6 +4,7 @@ import dataclasses
 import io
 import json
 import math
+import re
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -162,10 +163,11 @@ def saved(macro):
 
 
 # RECORDS
-# Sigma of VREF by device group at code 32, from the record "Spread of VREF by device
-# group" (30 seeds at tt). The input pair and the rest of the macro are left out because
-# the calibration trims their offset, which leaves the residual of the trim instead.
-SPREAD_SHARES_MV = {"hbt": 2.97, "collector loads": 1.24, "emitter string": 0.87, "divider": 0.45}
+# Sigma of VREF by device group at code 32, read from the record "Spread of VREF by device
+# group" (make spread, 30 seeds at tt). The input pair and the rest of the macro are left
+# out because the calibration trims their offset, which leaves the residual of the trim.
+SPREAD_RECORD = ROOT / "doc/records/spread.md"
+SPREAD_GROUPS = ("hbt", "collector loads", "emitter string", "divider")
 SPREAD_DRAWS = 100000
 SPREAD_SEED = 1
 SPREAD_LIMIT_3SIGMA_MV = 12.0
@@ -187,20 +189,37 @@ def record_run(bench, out):
     return folder, None
 
 
+def spread_shares(text):
+    """Sigma in mV of each core group and the commit, from the text of the spread record."""
+    commit = re.search(r"from commit (\S+?)[,.]? ", text)
+    if not commit:
+        raise MeasureError("the spread record names no commit")
+    shares = {}
+    for group in SPREAD_GROUPS:
+        row = re.search(rf"(?m)^\| {re.escape(group)} \| ([0-9.]+) \|", text)
+        if not row:
+            raise MeasureError(f"the spread record has no row for {group}")
+        shares[group] = float(row[1])
+    return shares, commit[1]
+
+
 def spread_lines(macro):
     gain = abs(model.offset_gain(macro))
     residual = gain * macro.step_mv / 2
-    draws = model.spread_draws(list(SPREAD_SHARES_MV.values()), residual, SPREAD_DRAWS, SPREAD_SEED)
+    if not SPREAD_RECORD.is_file():
+        raise MeasureError(f"no spread record at {SPREAD_RECORD}; run make spread first")
+    shares, commit = spread_shares(SPREAD_RECORD.read_text())
+    draws = model.spread_draws(list(shares.values()), residual, SPREAD_DRAWS, SPREAD_SEED)
     mean = sum(draws) / len(draws)
     sigma = math.sqrt(sum((d - mean) ** 2 for d in draws) / (len(draws) - 1))
     ordered = sorted(draws)
     low, high = ordered[int(0.00135 * len(draws))], ordered[int(0.99865 * len(draws)) - 1]
-    rows = [f"| {group} | {share:.2f} | normal |" for group, share in SPREAD_SHARES_MV.items()]
+    rows = [f"| {group} | {share:.2f} | normal |" for group, share in shares.items()]
     rows.append(f"| residual of the trim | {residual / math.sqrt(3):.3f} | even over +-{residual:.3f} mV |")
     return [
         "## VREF spread after calibration", "",
         f"Model, {SPREAD_DRAWS} draws with seed {SPREAD_SEED}. Each core group is drawn with the sigma that the "
-        "record \"Spread of VREF by device group\" measured on the schematic at tt. The offset of the input pair "
+        f"record \"Spread of VREF by device group\" (commit {commit}) measured on the schematic at tt. The offset of the input pair "
         "and the rest of the macro is trimmed, so it is replaced by the residual of the trim, spread evenly over "
         f"half a step ({macro.step_mv / 2:.4f} mV at the input) times the model's offset gain of {gain:.3f}.", "",
         "| Source | sigma (mV) | Draw |", "|---|---|---|"] + rows + [

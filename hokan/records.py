@@ -83,10 +83,16 @@ def sigma(values):
 
 
 def tree():
-    """The commit that the run simulated, marked when the working tree differed from it."""
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                          capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "an unknown tree"
+    """The commit that the run simulated, marked when the working tree differed from it
+    outside doc/records, which the records themselves write."""
+    done = subprocess.run(["git", "describe", "--always"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        return "an unknown tree"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                              ":(exclude)doc/records"], cwd=ROOT, capture_output=True, text=True)
+    if changed.returncode != 0:
+        return "an unknown tree"
+    return done.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
 
 
 def write_record(name, title, command, lines):
@@ -147,9 +153,12 @@ schematic = ["cells/hokan_analog.spice", {cells}]
 bench = "spread"
 reason = "operating points of the macro only"
 
+# The operating point starts from the node voltages of a 40 us power-up, because with
+# gmin at 1e-12 a few samples found no DC solution from the deck's nodesets alone.
 [[bench]]
 name = "spread"
-deck = "benches/spread.sp"
+command = "python3 -m hokan.bench benches/spread.sp --settle 40"
+cell = ["hokan_analog"]
 
 [[spec]]
 name = "spread"

@@ -436,3 +436,40 @@ def test_resistor_fit_refuses_a_missing_or_garbled_table(tmp_path, monkeypatch):
     (tmp_path / "string.txt").write_text("\n".join(line.rsplit(" ", 2)[0] for line in lines) + "\n")
     with pytest.raises(MeasureError):
         modelbench.fit_resistors()
+
+
+SPREAD_TEXT = """# Spread of VREF by device group
+
+Written by `make spread` (hokan/records.py) on 2026-12-25 from commit abc1234, from the schematic.
+
+| Group | sigma (mV) | least (mV) | greatest (mV) | samples without a value |
+|---|---|---|---|---|
+| hbt | 2.97 | 1224.5 | 1236.8 | 0 |
+| collector loads | 1.24 | 1229.4 | 1234.6 | 0 |
+| emitter string | 0.87 | 1229.4 | 1233.3 | 0 |
+| divider | 0.45 | 1230.9 | 1232.8 | 0 |
+| input pair | 1.68 | 1229.0 | 1236.1 | 0 |
+"""
+
+
+def test_spread_shares_read_from_the_record():
+    shares, commit = modelbench.spread_shares(SPREAD_TEXT)
+    assert commit == "abc1234"
+    assert shares == {"hbt": 2.97, "collector loads": 1.24, "emitter string": 0.87, "divider": 0.45}
+
+
+def test_spread_shares_refuse_a_missing_group():
+    with pytest.raises(MeasureError):
+        modelbench.spread_shares(SPREAD_TEXT.replace("| divider |", "| dividers |"))
+    with pytest.raises(MeasureError):
+        modelbench.spread_shares(SPREAD_TEXT.replace("from commit abc1234", "from a run"))
+
+
+def test_unit_counts_follow_the_generator():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("generator", model._GENERATOR)
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    counts = generator.HBT_COUNTS
+    assert (model.Q1_UNITS, model.Q2_UNITS, model.Q6_UNITS) == (counts["q1"], counts["q2"], counts["q6"])
+    assert sum(counts.values()) == generator.ROWS * generator.COLS

@@ -65,11 +65,12 @@ What is unmet or not built is listed in `signoff/pending`, which CI prints. The 
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with its slang frontend, OpenROAD with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 (with pytest and matplotlib, which the Makefile installs from PyPI when missing), a Python with the klayout module named by `$PYTHON_EXE`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool of this workplace. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
-- `make` runs the main job: the SAR is built for Icarus, the core is drawn and extracted, the macro powers up and calibrates at typical (`signoff sim signoff/hokan.toml powerup --corner tt --samples 0`), and `doc/powerup_tt.png` is plotted.
-- `make test` runs the tests of the measurement code, the model and the rule script, the rule script on the drawn core (`make rules`), and then `signoff run` whole on each configuration in `signoff/`: `core.toml` (the drawn core, kind analog), `crossings.toml` (the two crossings of passives against transistors) and `hokan.toml` (the macro).
+- `make` runs the main job: the SAR is built for Icarus, the core is drawn and extracted, the macro powers up from a 10 us ramp and calibrates at typical and 3.3 V (`signoff sim signoff/hokan.toml powerup --corner tt --samples 0 --at vdd=3.3`), and the power-up is plotted into `build/powerup_tt.png`.
+- `make test` runs the tests of the measurement code, the model and the rule script, the rule script on the drawn core (`make rules`), and then `signoff run` whole on each configuration in `signoff/`: `core.toml` (the drawn core, kind analog), `crossings.toml` (the two crossings of passives against transistors) and `hokan.toml` (the macro). The three runs share the machine's cores, and their logs are printed in turn once all have ended.
 - `make layout` draws the core into `build/layout/core.gds`, and `make extracted` writes the extracted netlist that the macro's benches simulate.
 - `make sar-tb` runs the SAR's testbench and reset test in Icarus, and `make sar-flow` takes the SAR through the kit's OpenROAD flow into `build/sar_flow`.
-- `make spread`, `make tc-mismatch`, `make crossings`, `make sampling` and `make model-records` run the sweeps that are too long for CI and write their tables to `doc/records/`, each naming the commit it ran; `make threshold` runs the known-offset bench around the code 32/33 boundary at each corner, and its results are in `doc/ota.md`.
+- The sweeps that are too long for CI write their tables to `doc/records/`, each naming the commit it ran, and fail when a figure has no value: `make spread` (VREF by device group), `make tc-mismatch` (box TC over 30 mismatch samples), `make crossings` (each block's bench at the two crossings), `make sampling` (VREF under a sampling load), `make res-split` (rhigh and rppd at opposite ends of their ranges), `make leakage` (box TC with the collector-substrate leakage scaled), `make powerup-mismatch` (the whole power-up over 30 mismatch samples) and `make model-records` (the model's spread, trim and noise). `JOBS` sets how many simulations run at once. `make threshold` runs the known-offset bench around the code 32/33 boundary at each corner, and its results are in `doc/ota.md`.
+- `make plots` draws the datasheet's plots from the runs that a whole `make signoff` leaves in `build/signoff`.
 
 The macro's benches are plain ngspice decks in `benches/`. Signoff runs them through `hokan.bench`, which puts the corner's header and netlist ahead of the deck, repeats a run that ngspice stops with 'timestep too small' with a tighter Newton tolerance, and starts an operating point from a short power-up where the circuit's DC solution does not converge from scratch.
 
