@@ -44,8 +44,8 @@ spread tc-mismatch crossings sampling res-split leakage powerup-mismatch: deps s
 	$(PYTHON) -m hokan.records $@ --jobs $(JOBS)
 
 # The configurations run side by side, each in its own build/signoff folder, and their
-# logs are printed in turn once all have ended. The macro takes all cores but two, the
-# core's checks and the crossings one each.
+# logs are printed in turn once all have ended. The macro takes all cores but one, the
+# crossings one; the core's checks take one more for their first two minutes.
 SIGNOFF_LOGS := build/signoff-logs
 SIGNOFF_CORES ?= $(shell nproc)
 
@@ -54,7 +54,7 @@ signoff: sar extracted
 	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		cores=1; [ $$name != hokan ] || cores=$$(( $(SIGNOFF_CORES) > 2 ? $(SIGNOFF_CORES) - 2 : 1 )); \
+		cores=1; [ $$name != hokan ] || cores=$$(( $(SIGNOFF_CORES) > 1 ? $(SIGNOFF_CORES) - 1 : 1 )); \
 		( $(SIGNOFF) run $$config -j $$cores > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \

@@ -6,6 +6,9 @@ python3 -m hokan.bench DECK [--post powerup] [--latch] [--settle US] [--against 
 import argparse
 import os
 import re
+import shutil
+import signal
+import subprocess
 import sys
 from pathlib import Path
 
@@ -54,6 +57,38 @@ def settle_deck(text, microseconds):
     return text[:start] + settle + text[end:]
 
 
+# THE RUN TO MATCH
+# The power-up deck that the run must end on the same code as runs beside the run, as a
+# second bench process in the folder against/, so that the slow ramp's wall time is not
+# lengthened by it. It uses the same corner, sample and cells.
+AGAINST_DIR = "against"
+
+
+def start_against(deck):
+    folder = Path(AGAINST_DIR).resolve()
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir()
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    command = [sys.executable, "-m", "hokan.bench", str(deck), "--post", "powerup", "--latch"]
+    log = open(folder / "bench.log", "w")
+    return subprocess.Popen(command, cwd=spice.ROOT, env=environment, stdout=log,
+                            stderr=subprocess.STDOUT, start_new_session=True), log
+
+
+def finish_against(side):
+    """The final code and the repeats of the run beside, or the error that stopped it."""
+    process, log = side
+    process.wait()
+    log.close()
+    text = Path(log.name).read_text()
+    if process.returncode:
+        raise MeasureError(f"the power-up to match failed (see {AGAINST_DIR}/bench.log): {text[-300:]}")
+    printed = dict(spice.figures(text))
+    if "code" not in printed or "reruns" not in printed:
+        raise MeasureError(f"the power-up to match printed no code (see {AGAINST_DIR}/bench.log)")
+    return printed["code"], int(printed["reruns"])
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m hokan.bench")
     parser.add_argument("deck")
@@ -63,7 +98,7 @@ def main(argv):
     parser.add_argument("--settle", type=float, metavar="US",
                         help="start the operating point from a power-up of this length")
     parser.add_argument("--against", metavar="DECK",
-                        help="a power-up deck run first, whose final code the run must end on")
+                        help="a power-up deck run beside, whose final code the run must end on")
     args = parser.parse_args(argv[1:])
     deck = Path(args.deck).resolve()
     against = Path(args.against).resolve() if args.against else None
@@ -72,17 +107,22 @@ def main(argv):
     text = deck_text(deck, header, netlist, sar)
     repeats = 0
     reference = None
-    if against:
-        _, repeats = spice.run(deck_text(against, header, netlist, sar), "against", vddd)
-        times, columns = read_table("powerup.txt", len(powerup.COLUMNS))
-        reference = powerup.figures(times, columns, vddd)["code"]
-        print(f"code_against = {reference:.6g}")
+    side = start_against(against) if against else None
     if args.settle:
         _, repeats = spice.run(settle_deck(text, args.settle), "settle")
         Path("settle.inc").write_text(spice.nodesets(spice.final_voltages("settle.raw")))
         text = spice.with_options(text, f'.include "{Path("settle.inc").resolve()}"')
-    log, more = spice.run(text, "run", vddd if args.latch else None)
+    try:
+        log, more = spice.run(text, "run", vddd if args.latch else None)
+    except MeasureError:
+        if side:
+            os.killpg(side[0].pid, signal.SIGKILL)
+        raise
     repeats += more
+    if side:
+        reference, more = finish_against(side)
+        repeats += more
+        print(f"code_against = {reference:.6g}")
     failed = FAILED_MEASURE.search(log)
     if failed:
         raise MeasureError(f"a measure failed: {failed[0].strip()}")

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from hokan import modelbench, powerup
-from hokan.bench import deck_text, settle_deck
+from hokan.bench import deck_text, finish_against, settle_deck
 from hokan.measure import MeasureError
 from hokan.spice import ROOT, figures, final_voltages, with_options
 from hokan.tcbench import with_knob
@@ -120,3 +120,33 @@ def test_model_table_order():
 def test_beta_table_order():
     # hokan.betafit reads the collector current first and the base current second
     assert written("benches/beta.sp", "beta.txt") == ["ic", "ib"]
+
+
+class _Done:
+    def __init__(self, returncode):
+        self.returncode = returncode
+        self.pid = 0
+
+    def wait(self):
+        return self.returncode
+
+
+def _side(tmp_path, text, returncode=0):
+    path = tmp_path / "bench.log"
+    path.write_text(text)
+    return _Done(returncode), open(path, "a")
+
+
+def test_run_beside_gives_its_code_and_repeats(tmp_path):
+    code, repeats = finish_against(_side(tmp_path, "ready_us = 40.8\ncode = 33\nreruns = 2\n"))
+    assert (code, repeats) == (33, 2)
+
+
+@pytest.mark.parametrize("text, returncode", [
+    ("ready_us = 40.8\ncode = 33\nreruns = 0\n", 1),   # the run beside failed
+    ("ready_us = 40.8\nreruns = 0\n", 0),              # no code printed
+    ("code = 33\n", 0),                                # no repeat count printed
+])
+def test_run_beside_that_fails_or_prints_no_code_fails(tmp_path, text, returncode):
+    with pytest.raises(MeasureError):
+        finish_against(_side(tmp_path, text, returncode))
