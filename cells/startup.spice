@@ -45,7 +45,11 @@ XMKI2 KB KC VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 * The kick pulls the OTA's first-stage output low, so the OTA's own output stage
 * lifts the follower gate. A kick into the gate would drag D1 up through the Miller
 * capacitor and leave the OTA pulling the gate down once the kick stops.
-XMKICK D1 KC VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=3u pd=3u          ; sinks far more than the 2 uA tail
+* The kick pulls D1 only down to the VGS of a wide diode, just under the level at which
+* MN2 balances MP2. Pulled to ground, D1 jumped by 0.7 V when the kick let go, the Miller
+* capacitor carried the jump onto the gate, and VREF overshot to 1.48 V at ss_cold.
+XMKICK D1 KC KD VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=3u pd=3u          ; sinks far more than the 2 uA tail
+XMKDI KD KD VSS VSS sg13_hv_nmos w=20u l=1u ng=4 as=10p ad=10p ps=45u pd=45u     ; W/L 20 against MN2's 3: at its VGS MN2 carries 0.15 of the kick current, under MP2's 4 uA
 
 * VDD GOOD
 * VDD against VREF through a 0.421 divider: the trip lands at 2.85 V once VREF is up.

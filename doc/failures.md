@@ -150,3 +150,7 @@ The loop bench's load became `.param cload=10p` so that a row can run it at othe
 ## Second-stage NMOS at 8 um
 
 With the 8u/8u loads, a second-stage NMOS of three 16u/8u fingers kept the first stage balanced in DC, but the trim then ended two codes high at tt (code 34, 0.68 mV of residual offset, cal bench, extracted core) and one code high with 24u/8u (code 33, 0.30 mV). The cause was not traced; the long device adds a large gate capacitance on D1, the node that the trials preset and release. MN2 stays 2 um long at three times a load's W/L, which gives code 32 and 0.04 mV.
+
+## Start-up overshoot at ss_cold with the 16 pF Miller capacitor
+
+The first whole run after the OTA's Miller capacitor went from 8 to 16 pF (clean-clone CI run of commit 3650c49) missed the startup row at ss_cold on the 10 us ramp: VREF was 1.352 V 20 us after the ramp ended. The kick pulled D1 to ground while the gate rose. When VREF passed the kick's trip, D1 jumped from 0.01 to 0.82 V, and since MN2 was still off the Miller capacitor carried the jump onto the output: the gate went from 1.97 to 2.60 V in 2 us and VREF to 1.48 V. VCORE then sagged to 0.70 V under the core's larger current, and with 16 pF the first stage took over 5 us to bring the gate back. The kick now pulls D1 only down to the VGS of a wide diode (MKDI), just under MN2's balance, and the same bench gives 1.216 V with no overshoot (startup bench, ss_cold, extracted core).
