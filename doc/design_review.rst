@@ -267,9 +267,10 @@ finding that only a later corner, mismatch or layout run can cover says so.
        moved 10 mV.
      - high
      - Isolation source from 16 to 20 uA at tt.
-     - make res-split (doc/records/res_split.md): the power-up with rhigh and rppd at
-       opposite ends of their ranges, both ways, at -40 C and 3.0 V and at 125 C and
-       3.6 V.
+     - make res-split (doc/records/res_split.md, commit cb67d4f): the power-up with rhigh
+       and rppd at opposite ends of their ranges, both ways, at -40 C and 3.0 V and at
+       125 C and 3.6 V: VREF 1.2272 to 1.2339 V, highest VCE 1.273 V, code 32 or 33, ready
+       by 47.2 us (extracted core).
    * - S3
      - Phase margin at tt fell to 23 deg at 1 nF and 2.4 deg at 100 nF, and the datasheet
        advised a large decoupling capacitor on VREF.
@@ -286,9 +287,9 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - medium
      - gmin at ngspice's default of 1e-12. The tc bench's DC sweeps run at reltol 1e-4
        (at 1e-3 a fresh operating point landed 1 mV off and the box TC read 8.86 instead
-       of 9.04 ppm/C; 1e-4, 1e-5 and 1e-6 agree). Q6 stays at 48 units: with the device's
-       own leakage its term at 125 C is 4.70 mV (model bench at tt), inside the row's
-       window of 3.5 to 6 mV.
+       of 9.04 ppm/C; 1e-4, 1e-5 and 1e-6 agree; tc bench at tt on commit a85d5eb). Q6
+       stays at 48 units: with the device's own leakage its term at 125 C is 4.70 mV
+       (model bench at tt), inside the row's window of 3.5 to 6 mV.
      - tc rows at every corner and crossing with the sweeps without Q6 giving values;
        make leakage (doc/records/leakage.md): tc at tt with ibcip and ibcnp scaled by 0.5
        and 3.
@@ -321,7 +322,8 @@ finding that only a later corner, mismatch or layout run can cover says so.
      - VREF overshoots by up to 0.4 V before DONE on a fast ramp (1.64 V at cross_cold).
      - medium
      - Stated in the datasheet as a rating of VREF before DONE (at most 500 mV above its
-       final value); the chip keeps its reference switch open until DONE.
+       final value); the chip keeps its reference switch open until DONE. The start-up
+       kick's change of S14 then cut the overshoot itself to a few mV at the corners.
      - row overshoot (powerup overshoot_mv, at most 500 mV) at every corner and crossing.
    * - S9
      - `make` ran only the SAR build, because the included files set the default goal.
@@ -357,3 +359,13 @@ finding that only a later corner, mismatch or layout run can cover says so.
        runs over mismatch in CI (make powerup-mismatch records it), and the configurations
        run side by side.
      - CI's wall and CPU time, printed by .ci/run (README).
+   * - S14
+     - After the Miller capacitor of S3 went to 16 pF, the whole run missed the startup
+       row at ss_cold: VREF was 1.352 V 20 us after a 10 us ramp. The kick held D1 at
+       ground while the gate rose, D1 jumped 0.7 V when the kick let go, and the Miller
+       capacitor carried the jump onto the gate (VREF 1.48 V, VCORE sagging to 0.70 V).
+     - high
+     - The kick pulls D1 only to the VGS of a wide diode (MKDI, W/L 20), just under MN2's
+       balance.
+     - rows startup and overshoot at every corner and crossing (clean-clone CI run of
+       commit 3650c49 before the fix; figures after it in the README).

@@ -150,11 +150,16 @@ def sweep(common, name, expected, attempts=DC_ATTEMPTS):
     gate = level if at == 27 else 0.0
     tolerance = SAME_STATE_MV * 1e-3 if at == 27 else 10.0
     control = TEMPERATURES.format(level=f"{gate:.7f}", tolerance=f"{tolerance:g}", name=name)
+    stopped = None
     for extra in attempts:
         for half in ("up", "down"):
             Path(f"{name}_{half}.txt").unlink(missing_ok=True)
-        run(with_options(SWEEP.format(what="temperature swept", control=control, **common), extra), name,
-            reruns=[""])
+        try:
+            run(with_options(SWEEP.format(what="temperature swept", control=control, **common), extra), name,
+                reruns=[""])
+        except MeasureError as error:
+            stopped = error  # the solver stopped this sweep; the next attempt is tighter
+            continue
         if not Path(f"{name}_up.txt").exists():
             continue
         up_t, (up_v,) = read_table(f"{name}_up.txt", 1)
@@ -166,6 +171,9 @@ def sweep(common, name, expected, attempts=DC_ATTEMPTS):
         if min(vrefs) >= 1.0 and abs(vrefs[at + 40] - level) * 1e3 <= SAME_STATE_MV:
             Path(f"{name}.txt").write_text("".join(f"{t} {v:.7f}\n" for t, v in zip(temps, vrefs)))
             return temps, vrefs
+    if stopped:
+        raise MeasureError(f"{name}: every sweep was stopped by the solver, left the operating branch or "
+                           f"missed VREF {level:.6f} V at {at} C (last stop: {stopped})")
     raise MeasureError(f"{name}: every sweep left the operating branch or missed VREF {level:.6f} V at {at} C")
 
 

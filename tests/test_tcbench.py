@@ -197,3 +197,25 @@ def test_missing_down_sweep_fails(fake, monkeypatch):
     monkeypatch.setattr(tcbench, "run", up_only)
     with pytest.raises((MeasureError, OSError)):
         tcbench.sweep(common(), "sweep", (27, LEVEL), attempts=ATTEMPTS)
+
+
+def test_sweep_stopped_by_the_solver_is_tried_again_tighter(fake, monkeypatch):
+    ngspice = fake(halves())
+    tried = []
+
+    def stops_once(deck, name, vddd=None, reruns=None):
+        tried.append(deck)
+        if len(tried) == 1:
+            raise MeasureError("ngspice stopped sweep.sp on every one of 1 runs")
+        return ngspice(deck, name)
+    monkeypatch.setattr(tcbench, "run", stops_once)
+    temps, vrefs = tcbench.sweep(common(), "sweep", (27, LEVEL), attempts=ATTEMPTS)
+    assert len(tried) == 2 and temps == list(range(-40, 126))
+
+
+def test_sweep_stopped_every_time_fails(fake, monkeypatch):
+    def stops(deck, name, vddd=None, reruns=None):
+        raise MeasureError("ngspice stopped sweep.sp on every one of 1 runs")
+    monkeypatch.setattr(tcbench, "run", stops)
+    with pytest.raises(MeasureError, match="stopped by the solver"):
+        tcbench.sweep(common(), "sweep", (27, LEVEL), attempts=ATTEMPTS)

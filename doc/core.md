@@ -29,22 +29,22 @@ Every ratio resistor is a row of equal units, mirrored about the row's centre an
 
 With rppd the core current is PTAT, so the VBE curvature shows as a concave bow of about 1.2 mV. The collector-substrate leakage of the 192 Q1 units adds a rise of about 4 mV between 100 and 125 C, because the loop holds the collector drops equal and the leakage raises the effective M. The bow without Q6 is therefore S-shaped. The run that gave the 1.2 mV and the 4 mV is not recorded.
 
-Q6's base sits on the foot node X of the emitter string and its emitter returns through R0. It stays off until I.R3 nears its own VBE, near 100 C, and then takes IB6 out of R3's current, which bends VB down at the hot end only. The kit's beta falls with temperature (dEG near -52 meV for one unit, beta bench at tt, schematic, commit 5ee82e8), so IB6 grows faster than Q6's collector current. Its collector is fed from VDD by a second NMOS follower whose gate is on VCORE, so the collector current never loads VREF, VCORE or the main follower. That current is about 59 uA at 125 C in the model at tt (model bench, commit 67b30f6). The comment of the follower cell gives up to about 90 uA at 125 C, and the run behind that figure is not recorded.
+Q6's base sits on the foot node X of the emitter string and its emitter returns through R0. It stays off until I.R3 nears its own VBE, near 100 C, and then takes IB6 out of R3's current, which bends VB down at the hot end only. The kit's beta falls with temperature (dEG near -52 meV for one unit, beta bench at tt, schematic, commit 5ee82e8), so IB6 grows faster than Q6's collector current. Its collector is fed from VDD by a second NMOS follower whose gate is on VCORE, so the collector current never loads VREF, VCORE or the main follower. That current is 58.5 uA at 125 C in the model at tt (q6_collector_125c_ua of the model bench in the clean-clone CI run quoted in the README).
 
 | Figure (tc bench, tt, extracted core) | With Q6 | Q6's base on its emitter |
 |---|---|---|
-| Box TC (ppm/C) | 7.47 | 27.52 |
-| Bow, box less the least-squares line (ppm/C) | 7.33 | 26.29 |
-| VREF at -40, 27 and 125 C (V) | 1.2311, 1.2321, 1.2316 | |
+| Box TC (ppm/C) | 9.17 | 26.50 |
+| Bow, box less the least-squares line (ppm/C) | 7.89 | 26.14 |
+| VREF at -40, 27 and 125 C (V) | 1.2308, 1.2316, 1.2308 | |
 
-Run: `signoff sim signoff/hokan.toml tc --corner tt --samples 0`, extracted core and schematic blocks, calibrated code 32, recorded with commit 5d5e46a. The whole CI run on commit 6dd2435 gave the same box TC and bow with Q6 and 27.58 ppm/C for the box TC with Q6's base on its emitter.
+Run: the tc bench at tt in the clean-clone CI run quoted in the README (`signoff sim signoff/hokan.toml tc --corner tt --samples 0` runs it alone), extracted core and schematic blocks, calibrated code 32, gmin 1e-12. With gmin at 1e-11 the same bench gave 7.47 and 27.52 ppm/C (recorded with commit 5d5e46a): the solver's shunt then carried more than half of the modelled collector-substrate leakage at 100 C. The record "Collector-substrate leakage scaled" (`make leakage`) gives the box TC at tt with that leakage halved and tripled.
 
 ## Layout
 
-The drawn core measures 172.5 x 307.6 um (53,064 um2). It passes the kit's DRC deck and matches the schematic in LVS (`signoff run signoff/core.toml`), and the project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation on it. All three checks passed in the whole CI run (`.ci/run`) on commit 6dd2435, and the layout has not changed since.
+The drawn core measures 172.5 x 307.6 um (53,064 um2). It passes the kit's DRC deck and matches the schematic in LVS (`signoff run signoff/core.toml`), and the project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation on it. All three checks passed in the clean-clone CI run quoted in the README.
 
 Magic's extraction gives 3.17 pF of wiring in all (recorded with commit 18f704f), far above the 15 to 20 fF a net that the schematic estimates assumed. About 450 fF of it sits on each of C1 and C2. The extraction that gave the per-net figure is not recorded.
 
-The core's own row (bench core_dc of `signoff/core.toml`) is the VREF at which the collectors balance with VREF forced. On the extracted core it is 1.2315 V at tt, 1.2359 V at ss_cold and 1.2353 V at ff_hot (core_dc run recorded with commits 21c07b3 and 4eba095).
+The core's own row (bench core_dc of `signoff/core.toml`) is the VREF at which the collectors balance with VREF forced. On the extracted core it is 1.2315 V at tt, 1.2359 V at ss_cold and 1.2353 V at ff_hot (clean-clone CI run quoted in the README).
 
 ![Core layout](core_layout.png)

@@ -16,9 +16,11 @@ The pair loads C2 with about 0.24 pF (tt, schematic, scratch deck `cin_tt`, not 
 
 ## OTA
 
-The OTA is a plain two-stage Miller amplifier. The NMOS mirror ML1/ML2 loads the pair, D1 is the first-stage output, and MN2 with the PMOS source MP2 (4 uA) is the second stage. MN2 is three loads wide at three times their current, so D1 balances at D2's level and the systematic offset stays small. Compensation is an 8 pF MIM capacitor with a 40 kohm rppd zero resistor. The extracted core carries about 450 fF of wiring on each collector node, which puts a pole near 1.3 MHz on C1, and with the first 20 kohm the main loop kept only 44.2 deg at ff_hot (loop bench, extracted core, recorded with commit 3614f3b). 40 kohm gives 55.6 deg there (loop bench in the whole CI run on commit 6dd2435, extracted core).
+The OTA is a plain two-stage Miller amplifier. The NMOS mirror ML1/ML2 loads the pair, D1 is the first-stage output, and MN2 with the PMOS source MP2 (4 uA) is the second stage. MN2 has three times a load's W/L at three times its current, so D1 balances at D2's level and the systematic offset stays small. The loads are 8u/8u because their flicker noise set 85 % of the 0.1 to 10 Hz noise at 4u/2u (37.2 uV rms at tt, noise bench on the earlier cell, recorded with commit 94fed00); MN2 stays 2 um long (see the design failure notes). Compensation is a 16 pF MIM capacitor with a 60 kohm rppd zero resistor, so that the main loop crosses near 0.1 MHz at tt, below the follower's pole with up to 100 pF on VREF, and the zero sits near that pole. The extracted core carries about 450 fF of wiring on each collector node, which puts a pole near 1.3 MHz on C1; with the first 8 pF and 20 kohm the main loop kept only 44.2 deg at ff_hot (loop bench, extracted core, recorded with commit 3614f3b).
 
-The core's gain from VREF to C1 - C2 is only about 0.36 V/V (scratch deck at tt on the first core, schematic, not kept in the repository), so the loop crosses near 170 kHz with 8 pF and keeps a slew rate of 0.25 V/us at D1. An earlier cut of this cell fed only 1/16 of the pair current to a clamped high-impedance node. It met its own block decks with a stand-in core of gain 1 to 10, but in the macro it could not follow the start-up kick and the loop relaxed (see the design failure notes).
+The loop figures of the current cells are in the README and the datasheet (loop bench at 10 pF and 100 pF on VREF, every corner, and noise bench at tt, from the whole clean-clone run quoted there).
+
+The core's gain from VREF to C1 - C2 is only about 0.36 V/V (scratch deck at tt on the first core, schematic, not kept in the repository). With 16 pF and the 2 uA tail, the first stage slews at 0.125 V/us. The start-up kick therefore pulls D1 only to a diode's VGS just under MN2's balance (`cells/startup.spice`): pulled to ground, D1 jumped by 0.7 V at the kick's release, the Miller capacitor carried the jump onto the gate, and the 16 pF took over 5 us to bring it back. An earlier cut of this cell fed only 1/16 of the pair current to a clamped high-impedance node. It met its own block decks with a stand-in core of gain 1 to 10, but in the macro it could not follow the start-up kick and the loop relaxed (see the design failure notes).
 
 | Mode | HOLD | SHORT | PRESET | State |
 |---|---|---|---|---|
