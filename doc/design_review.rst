@@ -290,9 +290,12 @@ finding that only a later corner, mismatch or layout run can cover says so.
        of 9.04 ppm/C; 1e-4, 1e-5 and 1e-6 agree; tc bench at tt on commit a85d5eb). Q6
        stays at 48 units: with the device's own leakage its term at 125 C is 4.70 mV
        (model bench at tt), inside the row's window of 3.5 to 6 mV.
-     - tc rows at every corner and crossing with the sweeps without Q6 giving values;
-       make leakage (doc/records/leakage.md): tc at tt with ibcip and ibcnp scaled by 0.5
-       and 3.
+     - tc rows at every corner and crossing; rows without Q6 at ss_cold and ff_hot (at tt
+       the sweep without Q6 lost its operating point after S14, doc/failures.md); make
+       leakage (doc/records/leakage.md, commit cb67d4f): box TC at tt 9.17 ppm/C with the
+       kit's leakage, 19.66 with ibcip and ibcnp halved and 62.99 with them tripled. The
+       last is above the specification's 40 ppm/C: the TC leans on a leakage that no
+       corner moves, which the datasheet states. Not repaired.
    * - S5
      - 37.2 uV rms from 0.1 to 10 Hz at tt, 85 % of it from the 4u/2u first-stage loads.
      - medium
@@ -350,15 +353,22 @@ finding that only a later corner, mismatch or layout run can cover says so.
        list passed `make signoff`.
      - medium
      - Every record writes its table and then fails when a figure has no value; `make
-       signoff` fails without a configuration.
+       signoff` fails without a configuration. The model reads the unit counts from the
+       array generator and the group spreads from the spread record. The rows without Q6
+       ran at every corner after the gmin repair (S4) and name their corners and reason
+       since S14.
      - make crossings, tc-mismatch and the other record targets.
    * - S13
      - The power-up and the calibration over mismatch were 80 % of CI's CPU.
      - medium
      - The spread row reads VREF from the calibration-only bench, so the power-up no longer
        runs over mismatch in CI (make powerup-mismatch records it), and the configurations
-       run side by side.
-     - CI's wall and CPU time, printed by .ci/run (README).
+       run side by side; the 10 us power-up that the slow ramp must match runs beside it.
+       Not met: the 1 ms ramps with the clock from the start (S1) cost about 25 to 35
+       minutes each, the run starts them only after the locked rows (including them first
+       did not change that), and at ff_hot ngspice stops the first attempt at 815 us, so
+       the repeat doubles it.
+     - CI's wall and CPU time, printed by .ci/run: 80.4 minutes of wall time and 266 minutes of CPU in the clean-clone run of commit e6a3d7d, against 30 and 160, unmet (README).
    * - S14
      - After the Miller capacitor of S3 went to 16 pF, the whole run missed the startup
        row at ss_cold: VREF was 1.352 V 20 us after a 10 us ramp. The kick held D1 at

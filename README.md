@@ -32,34 +32,51 @@ hokan-ref is a 1.2 V class bandgap reference hard macro for the reference input 
 
 ## Results
 
-The macro's datasheet is `doc/datasheet.md`. Every figure below is from one whole run of `.ci/run` on a clean clone of commit 6dd2435 (run A of the datasheet), that is `signoff run` on `signoff/core.toml`, `signoff/crossings.toml` and `signoff/hokan.toml`. Every bench of the macro simulates the extracted core (Magic's netlist with self-heating off and the all-VSS dummies left out), with the other blocks as schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives and HBT wcs) and ff_hot (3.6 V, 125 C, bcs). The mismatch column is over 30 fixed-seed samples at tt.
+The macro's datasheet is `doc/datasheet.md`. Every figure below is from one whole run of `.ci/run` on a clean clone of commit e6a3d7d with an empty HOME (run C of the datasheet), that is `signoff run` on `signoff/core.toml`, `signoff/crossings.toml` and `signoff/hokan.toml`, whose last lines were:
 
-| Figure | Specification | tt | ss_cold | ff_hot | Mismatch at tt |
+```
+SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF PASS crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+SIGNOFF PASS hokan: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+Every bench of the macro simulates the extracted core (Magic's netlist with self-heating off and the all-VSS dummies left out), with the other blocks as schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives and HBT wcs) and ff_hot (3.6 V, 125 C, bcs). The mismatch column is over 30 fixed-seed samples at tt. Rows marked "design" are the project's own limits; the others are the specification's.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Mismatch at tt |
 |---|---|---|---|---|---|
-| VREF after calibration, 10 us ramp (V) | 1.10 to 1.30 | 1.2321 | 1.2361 | 1.2274 | sigma 2.54 mV (at most 4) |
-| Box TC, -40 to 125 C (ppm/C) | at most 40, 15 stretch | 7.47 | 15.34 | 13.44 | |
-| Bow with Q6, box less its line (ppm/C) | printed | 7.33 | 7.47 | 11.17 | |
-| Box TC with Q6's base on its emitter (ppm/C) | printed | 27.58 | no value | no value | |
-| Residual OTA input offset (mV) | at most 0.5 | 0.027 | 0.002 | 0.100 | 0.003 to 0.274 |
-| Trim step at the OTA input (mV) | 0.28 to 0.40 (design) | 0.352 | 0.368 | 0.308 | |
-| Known offset of +2 and -2 mV, code error (codes) | at most 1 (design) | 0, 1 | 0, 0 | 0, 0 | |
-| Ready time from VDD at 3.0 V, 10 us ramp (us) | at most 100 | 38.4 | 60.5 | 35.7 | 38.4 to 40.8 |
-| Hand-back disturbance of VREF (mV) | at most 50 (design) | 0.78 | 0.84 | 1.00 | 0.76 to 13.5 |
-| Supply current (uA) | at most 70 at tt | 54.2 | 31.8 | 205.8 | 51.4 to 56.3 |
-| PSRR at 1 kHz (dB) | at least 55 | 80.2 | 73.4 | 84.2 | |
-| Least phase margin, main and trim DAC loops (deg) | at least 45 | 70.1 | 71.2 | 55.6 | |
-| Highest npn13G2 VCE, ramp included (V) | at most 1.5 | 1.010 | 1.020 (1.045 at 3.6 V) | 1.135 | |
-| VREF 20 us after a 10 us and a 1 ms ramp, trim at 32 (V) | 1.10 to 1.30 | 1.2321, 1.2321 | 1.2614, 1.2361 | 1.2274, 1.2274 | |
-| VREF after a 1 ms ramp with calibration (V) | 1.10 to 1.30 | 1.2321 | 1.2361 | 1.2274 | |
-| VDD when the trim starts on a 1 ms ramp (V) | at least 2.75 (design) | 2.989 | 2.996 | 2.983 | |
-| Output noise 0.1 to 10 Hz, estimate from .noise (uV rms) | printed | 37.2 (run D) | | | |
-| Model against transistors, VREF -40 to 125 C (mV) | at most 1 | 0.374 (run E) | | | |
-| SAR testbench: failures, cases; unknown outputs after reset | 0, at least 64; 0 | 0, 84; 0 | | | |
+| VREF after calibration, 10 us ramp (V) | 1.10 to 1.30 | 1.2316 | 1.2356 | 1.2263 | |
+| VREF after calibration, calibration bench (mV) | sigma at most 4 | 1231.6 | 1236.0 | 1226.3 | sigma 2.56 |
+| Box TC, -40 to 125 C (ppm/C) | at most 40, 15 stretch at tt | 9.17 | 13.28 | 15.66 | |
+| Bow with Q6, box less its line (ppm/C) | printed | 7.89 | 8.00 | 11.45 | |
+| Box TC with Q6's base on its emitter (ppm/C) | printed | no value (not judged at tt) | 48.15 | 21.16 | |
+| Residual OTA input offset (mV) | at most 0.5 | 0.045 | 0.037 | 0.090 | 0.003 to 0.309 |
+| Trim step at the OTA input (mV) | 0.28 to 0.40 | 0.351 | 0.367 | 0.307 | |
+| Known offset of +2 and -2 mV, code error (codes) | at most 1 (design) | 0, 1 | 1, 1 | 0, 0 | |
+| Trim DAC step at the major carry, sigma (LSB) | at most 0.25 (design) | | 0.193 | | |
+| Ready time from VDD at 3.0 V, 10 us ramp (us) | at most 100 | 38.9 | 50.0 | 35.7 | |
+| VREF above its final value before DONE, 10 us ramp (mV) | at most 500 (design) | 8.3 | 2.9 | 12.2 | |
+| Hand-back disturbance of VREF (mV) | printed | 1.39 | 3.77 | 2.53 | |
+| Supply current (uA) | at most 70 at tt | 59.6 | 34.8 | 218.2 | |
+| PSRR at 1 kHz (dB) | at least 55 | 76.5 | 72.5 | 81.0 | |
+| Least phase margin, main and trim DAC loops, 10 pF (deg) | at least 45 | 69.1 | 70.6 | 67.2 | |
+| Least phase margin with 100 pF on VREF (deg) | at least 45 (design) | 69.1 | 70.6 | 64.6 | |
+| Output noise 0.1 to 10 Hz, estimate from .noise (uV rms) | at most 20 (design), printed stretch | 15.8 | | | |
+| Highest npn13G2 VCE, ramp included (V) | at most 1.5 | 1.055 | 1.050 (1.054 at 3.6 V) | 1.199 | |
+| VREF 20 us after a 10 us and a 1 ms ramp, trim at 32 (V) | 1.10 to 1.30 | 1.2315, 1.2316 | 1.2162, 1.2359 | 1.2263, 1.2263 | |
+| Lowest VDD with POKL high, 10 us, 100 us and 1 ms ramps, VDDD first (V) | at least 2.75 (design) | 3.299, 2.980, 2.939 | 3.000, 2.999, 2.952 | 3.033, 2.954, 2.925 | |
+| 1 ms ramp, clock from the start: VREF (V), VDD at the trim's start (V), code against the 10 us ramp | 1.10 to 1.30; at least 2.75; same (design) | 1.2317, 2.988, same | 1.2360, 2.996, same | 1.2264, 2.979, same | |
+| Model against transistors, VREF -40 to 125 C (mV) | at most 1 | 0.193 | | | |
+| Q6's term at VREF at 125 C, model (mV) | 3.5 to 6 (design) | 4.70 | | | |
+| SAR testbench: failures, cases; unknown outputs after reset | 0, at least 64; 0 | 0, 202; 0 | | | |
 | SAR flow: route violations, slack slow and fast with 5 % derate (ns) | 0; at least 0 | 0; 0.0000, 0.0000 | | | |
 
-At the crossings of passives against transistors (`signoff/crossings.toml`) the box TC is 32.09 ppm/C at cross_cold and 27.54 ppm/C at cross_hot, and VREF 1.2410 and 1.2196 V. The drawn core passes the kit's DRC deck and LVS. The supply current at ff_hot includes Q6's collector current. Run A took 40 minutes of wall time and 197 minutes of CPU on 8 cores while other simulations shared the machine. The noise figure (run D) is from the noise bench after its table was fixed, and the model's figure (run E) from the model bench, both on the same circuit at tt. The SAR's slack is exactly zero because the clock gate's latch borrows (`doc/sar_flow.md`).
+At the crossings of passives against transistors (`signoff/crossings.toml`) the box TC is 29.02 ppm/C at cross_cold and 30.08 ppm/C at cross_hot, VREF 1.2405 and 1.2180 V and the overshoot before DONE 5.7 and 8.1 mV. The drawn core passes the kit's DRC deck and LVS and the project's own rule script. The rows without Q6 are judged at ss_cold and ff_hot only: at tt the tc bench's sweep with Q6's bases tied off finds no operating point on the calibrated branch since the start-up kick got its diode (doc/failures.md); before that change it gave 26.50 ppm/C at tt (clean-clone run of commit 3650c49). At ss_cold with VDD at 3.6 V VREF is 1.2358 V and the supply current 36.1 uA. The supply current at ff_hot includes Q6's collector current (58.5 uA at 125 C in the model at tt). The SAR's slack is exactly zero because the clock gate's latch borrows (`doc/sar_flow.md`).
 
-What is unmet or not built is listed in `signoff/pending`, which CI prints. The datasheet's plots are made by `make plots` from the runs of a whole sign-off.
+Run C took 80.4 minutes (4822 s) of wall time and 266 minutes of CPU (user) on 8 cores, against the 30 minutes and 160 minutes that CI is meant to keep. The three 1 ms ramps with the clock running from the start (design review S1) are the cause: each takes 25 to 35 minutes, the run starts them only after the locked rows, about 17 minutes in, and at ff_hot ngspice stops the first attempt at 815 us, near the trim's start, so that the repeat at a tighter tolerance doubles it. Moving the power-up over mismatch out of CI, running the configurations side by side with the macro on all cores but one, and running the 10 us power-up that the slow ramp must match beside it did not bring the run under 30 minutes, and including the slow-ramp rows ahead of the locked ones did not change the order. Both targets stay unmet.
+
+The records in `doc/records/` name the commit each ran on. The circuit of commit cb67d4f is that of run C, whose commit changed only the tc bench's repeats and the corners of the rows without Q6, and the commits after run C change only documents, records, plots and `signoff/pending`; records from cb67d4f are res_split, leakage, crossings, powerup_mismatch and tc_mismatch. The spread and model records ran on 707c8f8 and the sampling record on 3650c49, before the start-up kick got its diode (design review S14), which is off in the steady state that those three records measure ("-dirty" on the sampling record marks only records written earlier in the same checkout). `make leakage` ends with an error because the sweep without Q6 has no value at tt (see the rows without Q6); its box TC with Q6 has a value at every scale. In the tc_mismatch record 26 of 30 samples gave a value (box TC 5.80 to 25.74 ppm/C) and the target exits 1; seeds 4, 6, 7 and 8 gave none and were not traced. In the spread record, the row of every device holds one sample (seed 23) whose operating point landed at 1311 mV, a DC solution that its 40 us power-up did not reach, so that row's sigma is not a spread.
+
+What is unmet or not built is listed in `signoff/pending`, which CI prints. The datasheet's plots are made by `make plots` from the runs of a whole sign-off; those in `doc/` are from run C.
 
 ## Tools and commands
 

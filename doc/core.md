@@ -37,7 +37,7 @@ Q6's base sits on the foot node X of the emitter string and its emitter returns 
 | Bow, box less the least-squares line (ppm/C) | 7.89 | 26.14 |
 | VREF at -40, 27 and 125 C (V) | 1.2308, 1.2316, 1.2308 | |
 
-Run: the tc bench at tt in the clean-clone CI run quoted in the README (`signoff sim signoff/hokan.toml tc --corner tt --samples 0` runs it alone), extracted core and schematic blocks, calibrated code 32, gmin 1e-12. With gmin at 1e-11 the same bench gave 7.47 and 27.52 ppm/C (recorded with commit 5d5e46a): the solver's shunt then carried more than half of the modelled collector-substrate leakage at 100 C. The record "Collector-substrate leakage scaled" (`make leakage`) gives the box TC at tt with that leakage halved and tripled.
+Run: the tc bench at tt in the clean-clone CI run quoted in the README (`signoff sim signoff/hokan.toml tc --corner tt --samples 0` runs it alone), extracted core and schematic blocks, calibrated code 32, gmin 1e-12. In that run the sweep with Q6's bases on their emitter found no operating point at tt (doc/failures.md), so that column is from the same bench in the clean-clone CI run of commit 3650c49, before the start-up kick got its diode; the figures with Q6 were the same in both runs. With gmin at 1e-11 the same bench gave 7.47 and 27.52 ppm/C (recorded with commit 5d5e46a): the solver's shunt then carried more than half of the modelled collector-substrate leakage at 100 C. The record "Collector-substrate leakage scaled" (`make leakage`) gives the box TC at tt with that leakage halved and tripled.
 
 ## Layout
 

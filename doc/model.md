@@ -56,7 +56,7 @@ The model's VREF differs from the transistors' by at most 0.193 mV (vref_err_mv)
 
 In the run on 67b30f6 (gmin 1e-11) the difference was 0.374 mV at 125 C, with the model 0.1 to 0.25 mV high from -40 to 20 C and 0.05 to 0.14 mV low from 50 to 115 C. Of that, the model's dC held at its 27 C value accounted for about 0.05 mV of the cold difference and 0.12 mV of the hot one (a separate DC sweep of the closed loop, not recorded), and the rest of the cold difference was not traced. The CI run prints only the largest difference and where it lies.
 
-The model's Q6 term at 125 C is 4.70 mV at 58.5 uA of Q6 collector current (q6_term_mv and q6_collector_125c_ua). The model bench does not sweep without Q6; the tc bench's sweep with Q6's base on its emitter is the transistors' comparison (box TC 26.50 against 9.17 ppm/C at tt, same run).
+The model's Q6 term at 125 C is 4.70 mV at 58.5 uA of Q6 collector current (q6_term_mv and q6_collector_125c_ua). The model bench does not sweep without Q6; the tc bench's sweep with Q6's base on its emitter is the transistors' comparison (box TC 26.50 against 9.17 ppm/C at tt in the clean-clone CI run of commit 3650c49; in the run quoted in the README the sweep without Q6 had no value at tt, see the design failure notes).
 
 ## Curvature window
 

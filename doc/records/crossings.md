@@ -1,6 +1,6 @@
 # Blocks at the crossings
 
-Written by `make crossings` (hokan/records.py) on 2026-12-25 from commit 18cc53a, from the schematic unless a line says otherwise. Do not edit by hand.
+Written by `make crossings` (hokan/records.py) on 2026-12-25 from commit cb67d4f, from the schematic unless a line says otherwise. Do not edit by hand.
 
 Each bench run once at each crossing of passives against transistors (signoff/crossings.toml corners), extracted core, no mismatch.
 
@@ -8,23 +8,23 @@ Each bench run once at each crossing of passives against transistors (signoff/cr
 
 | Bench | Figures |
 |---|---|
-| psrr | gain_1k -83.275, psrr_1k_db 83.275, reruns 0 |
-| loop | ugf_hz 2.5158e+05, phase_ugf -112.41, ugf_dac_hz 2.9613e+06, phase_ugf_dac -111.2, pm_deg 67.59, pm_main_deg 67.59, pm_dac_deg 68.802, dc_gain_db 86.169, dc_sign 1, dc_sign_dac 1, reruns 1 |
-| noise | vn_uvrms 29.611, reruns 0 |
-| startup | vref_v 1.241, pok_vdd_v 1.5001, vce_max_v 1.1187, reruns 0 |
-| cal | done_at 3.6507e-05, done_us 36.507, offset_mv 0.012, code 32, glitch_mv 0.981, reruns 0 |
-| powerup | ready_us 39.507, vref_v 1.241, vref_mv 1241, vce_max_v 1.1185, idd_ua 57.569, code 32, glitch_mv 0.98318, cal_vdd_v 3, gate_droop_mv 1.1937, reruns 0 |
-| tc | code 32, reruns 1, tc_ppm 32.09, bow_ppm 7.541, tc_ppm_no_q6 62.2, bow_ppm_no_q6 23.796, vref_m40c 1.2409, vref_0c 1.2436, vref_27c 1.245, vref_75c 1.2465, vref_100c 1.2469, vref_125c 1.2475 |
+| psrr | gain_1k -79.44, psrr_1k_db 79.44, reruns 0 |
+| loop | ugf_hz 1.4924e+05, phase_ugf -87.233, ugf_dac_hz 2.8018e+06, phase_ugf_dac -112.52, cload_pf 10, pm_deg 67.483, pm_main_deg 92.767, pm_dac_deg 67.483, dc_gain_db 93.103, dc_sign 1, dc_sign_dac 1, reruns 0 |
+| noise | vn_uvrms 13.547, reruns 0 |
+| startup | vref_v 1.2405, pokl_at 1.3553e-05, pokl_vdd_v 2.9994, vce_max_v 1.1544, reruns 0 |
+| cal | done_at 3.6507e-05, done_us 36.507, offset_mv 0.019, vref_mv 1240.5, code 32, glitch_mv 1.866, reruns 0 |
+| powerup | ready_us 39, vref_v 1.2405, vref_mv 1240.5, vce_max_v 1.1544, idd_ua 63.148, code 32, glitch_mv 1.8726, overshoot_mv 5.6789, cal_vdd_v 3, gate_droop_mv 1.2739, reruns 1 |
+| tc | code 32, reruns 0, tc_ppm 29.017, bow_ppm 7.87, tc_ppm_no_q6 58.463, bow_ppm_no_q6 23.251, vref_m40c 1.2405, vref_0c 1.2431, vref_27c 1.2443, vref_75c 1.2457, vref_100c 1.2459, vref_125c 1.2465 |
 
 ## cross_hot
 
 | Bench | Figures |
 |---|---|
-| psrr | gain_1k -79.965, psrr_1k_db 79.965, reruns 0 |
-| loop | ugf_hz 1.5566e+05, phase_ugf -101.9, ugf_dac_hz 1.5895e+06, phase_ugf_dac -108.68, pm_deg 71.315, pm_main_deg 78.101, pm_dac_deg 71.315, dc_gain_db 84.362, dc_sign 1, dc_sign_dac 1, reruns 0 |
-| noise | vn_uvrms 40.88, reruns 0 |
-| startup | vref_v 1.2196, pok_vdd_v 2.6469, vce_max_v 0.92526, reruns 0 |
-| cal | done_at 3.6506e-05, done_us 36.506, offset_mv 0.066, code 32, glitch_mv 0.774, reruns 0 |
-| powerup | ready_us 37.506, vref_v 1.2196, vref_mv 1219.6, vce_max_v 0.92521, idd_ua 139.69, code 32, glitch_mv 0.77404, cal_vdd_v 3, gate_droop_mv 0.97183, reruns 1 |
-| tc | code 32, reruns 1, tc_ppm 27.535, bow_ppm 13.612, tc_ppm_no_q6 25.044, bow_ppm_no_q6 29.149, vref_m40c 1.2231, vref_0c 1.2225, vref_27c 1.2217, vref_75c 1.2192, vref_100c 1.2178, vref_125c 1.2196 |
+| psrr | gain_1k -75.786, psrr_1k_db 75.786, reruns 0 |
+| loop | ugf_hz 89164, phase_ugf -81.09, ugf_dac_hz 1.509e+06, phase_ugf_dac -109.52, cload_pf 10, pm_deg 70.483, pm_main_deg 98.91, pm_dac_deg 70.483, dc_gain_db 90.62, dc_sign 1, dc_sign_dac 1, reruns 0 |
+| noise | vn_uvrms 17.07, reruns 0 |
+| startup | vref_v 1.2189, pokl_at 1.0138e-05, pokl_vdd_v 2.7411, vce_max_v 0.97859, reruns 0 |
+| cal | done_at 3.6507e-05, done_us 36.507, offset_mv 0.256, vref_mv 1218.1, code 33, glitch_mv 1.692, reruns 0 |
+| powerup | ready_us 35.203, vref_v 1.218, vref_mv 1218, vce_max_v 0.97856, idd_ua 144.16, code 33, glitch_mv 1.9419, overshoot_mv 8.148, cal_vdd_v 3, gate_droop_mv 1.0879, reruns 0 |
+| tc | code 33, reruns 0, tc_ppm 30.075, bow_ppm 14.233, tc_ppm_no_q6 26.622, bow_ppm_no_q6 29.167, vref_m40c 1.2221, vref_0c 1.2214, vref_27c 1.2204, vref_75c 1.2178, vref_100c 1.2163, vref_125c 1.218 |
 

@@ -1,14 +1,14 @@
 # Model of the macro
 
-Written by `make model-records` (hokan/modelbench.py) on 2026-12-25 from commit 94fed00-dirty. Every figure is from the model, fitted at tt from the schematic with the extracted core, unless a line says otherwise. Do not edit by hand.
+Written by `make model-records` (hokan/modelbench.py) on 2026-12-25 from commit 707c8f8. Every figure is from the model, fitted at tt from the schematic with the extracted core, unless a line says otherwise. Do not edit by hand.
 
 ## Fit
 
-The model bench at tt: VREF of the model against the transistors' (calibrated code 32, -40 to 125 C) differs by at most 0.374 mV, at 125 C. Q6's term at VREF at 125 C is 4.750 mV (model).
+The model bench at tt: VREF of the model against the transistors' (calibrated code 32, -40 to 125 C) differs by at most 0.193 mV, at 125 C. Q6's term at VREF at 125 C is 4.704 mV (model).
 
 ## VREF spread after calibration
 
-Model, 100000 draws with seed 1. Each core group is drawn with the sigma that the record "Spread of VREF by device group" measured on the schematic at tt. The offset of the input pair and the rest of the macro is trimmed, so it is replaced by the residual of the trim, spread evenly over half a step (0.1758 mV at the input) times the model's offset gain of 2.589.
+Model, 100000 draws with seed 1. Each core group is drawn with the sigma that the record "Spread of VREF by device group" (commit 707c8f8) measured on the schematic at tt. The offset of the input pair and the rest of the macro is trimmed, so it is replaced by the residual of the trim, spread evenly over half a step (0.1751 mV at the input) times the model's offset gain of 2.591.
 
 | Source | sigma (mV) | Draw |
 |---|---|---|
@@ -16,80 +16,80 @@ Model, 100000 draws with seed 1. Each core group is drawn with the sigma that th
 | collector loads | 1.24 | normal |
 | emitter string | 0.87 | normal |
 | divider | 0.45 | normal |
-| residual of the trim | 0.263 | even over +-0.455 mV |
+| residual of the trim | 0.262 | even over +-0.454 mV |
 
 Model: sigma 3.36 mV, 3 sigma 10.09 mV against the specification's 12 mV; 99.73 % of the draws lie from -10.09 to +10.14 mV about the mean. The spread is about the sample mean, as in the mismatch run.
 
 ## Offset and quantisation over every code
 
-Model, at 27 C. The step at the OTA input is 0.3516 mV and the held collector difference at code 32 is -0.0269 mV (both fitted from the closed loop at tt). With the rounding unit the SAR ends on the code nearest to zero held difference, so each code in the table below trims one band of untrimmed input offsets, and the residual lies within +-0.1758 mV at the input, +-0.455 mV at VREF, for untrimmed offsets from -11.08 to +11.43 mV. Beyond them the end codes leave the excess in place. The last column is the model's VREF at that code with no untrimmed offset, which shows the trim's reach.
+Model, at 27 C. The step at the OTA input is 0.3503 mV and the held collector difference at code 32 is -0.0396 mV (both fitted from the closed loop at tt). With the rounding unit the SAR ends on the code nearest to zero held difference, so each code in the table below trims one band of untrimmed input offsets, and the residual lies within +-0.1751 mV at the input, +-0.454 mV at VREF, for untrimmed offsets from -11.03 to +11.38 mV. Beyond them the end codes leave the excess in place. The last column is the model's VREF at that code with no untrimmed offset, which shows the trim's reach.
 
 | Code | band from (mV) | band to (mV) | VREF, no untrimmed offset (mV) |
 |---|---|---|---|
-| 0 | +11.076 | above | 1260.912 |
-| 1 | +10.725 | +11.076 | 1260.020 |
-| 2 | +10.373 | +10.725 | 1259.127 |
-| 3 | +10.021 | +10.373 | 1258.234 |
-| 4 | +9.670 | +10.021 | 1257.340 |
-| 5 | +9.318 | +9.670 | 1256.446 |
-| 6 | +8.967 | +9.318 | 1255.551 |
-| 7 | +8.615 | +8.967 | 1254.656 |
-| 8 | +8.263 | +8.615 | 1253.760 |
-| 9 | +7.912 | +8.263 | 1252.863 |
-| 10 | +7.560 | +7.912 | 1251.966 |
-| 11 | +7.208 | +7.560 | 1251.068 |
-| 12 | +6.857 | +7.208 | 1250.170 |
-| 13 | +6.505 | +6.857 | 1249.271 |
-| 14 | +6.153 | +6.505 | 1248.372 |
-| 15 | +5.802 | +6.153 | 1247.472 |
-| 16 | +5.450 | +5.802 | 1246.572 |
-| 17 | +5.099 | +5.450 | 1245.671 |
-| 18 | +4.747 | +5.099 | 1244.769 |
-| 19 | +4.395 | +4.747 | 1243.867 |
-| 20 | +4.044 | +4.395 | 1242.964 |
-| 21 | +3.692 | +4.044 | 1242.060 |
-| 22 | +3.340 | +3.692 | 1241.156 |
-| 23 | +2.989 | +3.340 | 1240.252 |
-| 24 | +2.637 | +2.989 | 1239.347 |
-| 25 | +2.286 | +2.637 | 1238.441 |
-| 26 | +1.934 | +2.286 | 1237.534 |
-| 27 | +1.582 | +1.934 | 1236.627 |
-| 28 | +1.231 | +1.582 | 1235.720 |
-| 29 | +0.879 | +1.231 | 1234.811 |
-| 30 | +0.527 | +0.879 | 1233.903 |
-| 31 | +0.176 | +0.527 | 1232.993 |
-| 32 | -0.176 | +0.176 | 1232.083 |
-| 33 | -0.527 | -0.176 | 1231.172 |
-| 34 | -0.879 | -0.527 | 1230.261 |
-| 35 | -1.231 | -0.879 | 1229.349 |
-| 36 | -1.582 | -1.231 | 1228.436 |
-| 37 | -1.934 | -1.582 | 1227.523 |
-| 38 | -2.286 | -1.934 | 1226.609 |
-| 39 | -2.637 | -2.286 | 1225.694 |
-| 40 | -2.989 | -2.637 | 1224.779 |
-| 41 | -3.340 | -2.989 | 1223.863 |
-| 42 | -3.692 | -3.340 | 1222.947 |
-| 43 | -4.044 | -3.692 | 1222.029 |
-| 44 | -4.395 | -4.044 | 1221.112 |
-| 45 | -4.747 | -4.395 | 1220.193 |
-| 46 | -5.099 | -4.747 | 1219.274 |
-| 47 | -5.450 | -5.099 | 1218.354 |
-| 48 | -5.802 | -5.450 | 1217.433 |
-| 49 | -6.153 | -5.802 | 1216.512 |
-| 50 | -6.505 | -6.153 | 1215.590 |
-| 51 | -6.857 | -6.505 | 1214.667 |
-| 52 | -7.208 | -6.857 | 1213.744 |
-| 53 | -7.560 | -7.208 | 1212.820 |
-| 54 | -7.912 | -7.560 | 1211.895 |
-| 55 | -8.263 | -7.912 | 1210.970 |
-| 56 | -8.615 | -8.263 | 1210.044 |
-| 57 | -8.967 | -8.615 | 1209.117 |
-| 58 | -9.318 | -8.967 | 1208.189 |
-| 59 | -9.670 | -9.318 | 1207.261 |
-| 60 | -10.021 | -9.670 | 1206.332 |
-| 61 | -10.373 | -10.021 | 1205.402 |
-| 62 | -10.725 | -10.373 | 1204.471 |
-| 63 | below | -10.725 | 1203.540 |
+| 0 | +11.034 | above | 1260.322 |
+| 1 | +10.684 | +11.034 | 1259.433 |
+| 2 | +10.334 | +10.684 | 1258.543 |
+| 3 | +9.984 | +10.334 | 1257.653 |
+| 4 | +9.633 | +9.984 | 1256.762 |
+| 5 | +9.283 | +9.633 | 1255.871 |
+| 6 | +8.933 | +9.283 | 1254.979 |
+| 7 | +8.582 | +8.933 | 1254.086 |
+| 8 | +8.232 | +8.582 | 1253.193 |
+| 9 | +7.882 | +8.232 | 1252.300 |
+| 10 | +7.531 | +7.882 | 1251.406 |
+| 11 | +7.181 | +7.531 | 1250.511 |
+| 12 | +6.831 | +7.181 | 1249.616 |
+| 13 | +6.481 | +6.831 | 1248.720 |
+| 14 | +6.130 | +6.481 | 1247.823 |
+| 15 | +5.780 | +6.130 | 1246.926 |
+| 16 | +5.430 | +5.780 | 1246.029 |
+| 17 | +5.079 | +5.430 | 1245.131 |
+| 18 | +4.729 | +5.079 | 1244.232 |
+| 19 | +4.379 | +4.729 | 1243.333 |
+| 20 | +4.028 | +4.379 | 1242.433 |
+| 21 | +3.678 | +4.028 | 1241.532 |
+| 22 | +3.328 | +3.678 | 1240.631 |
+| 23 | +2.978 | +3.328 | 1239.730 |
+| 24 | +2.627 | +2.978 | 1238.828 |
+| 25 | +2.277 | +2.627 | 1237.925 |
+| 26 | +1.927 | +2.277 | 1237.021 |
+| 27 | +1.576 | +1.927 | 1236.117 |
+| 28 | +1.226 | +1.576 | 1235.213 |
+| 29 | +0.876 | +1.226 | 1234.307 |
+| 30 | +0.525 | +0.876 | 1233.401 |
+| 31 | +0.175 | +0.525 | 1232.495 |
+| 32 | -0.175 | +0.175 | 1231.588 |
+| 33 | -0.525 | -0.175 | 1230.680 |
+| 34 | -0.876 | -0.525 | 1229.772 |
+| 35 | -1.226 | -0.876 | 1228.862 |
+| 36 | -1.576 | -1.226 | 1227.953 |
+| 37 | -1.927 | -1.576 | 1227.043 |
+| 38 | -2.277 | -1.927 | 1226.132 |
+| 39 | -2.627 | -2.277 | 1225.220 |
+| 40 | -2.978 | -2.627 | 1224.308 |
+| 41 | -3.328 | -2.978 | 1223.395 |
+| 42 | -3.678 | -3.328 | 1222.481 |
+| 43 | -4.028 | -3.678 | 1221.567 |
+| 44 | -4.379 | -4.028 | 1220.652 |
+| 45 | -4.729 | -4.379 | 1219.737 |
+| 46 | -5.079 | -4.729 | 1218.820 |
+| 47 | -5.430 | -5.079 | 1217.904 |
+| 48 | -5.780 | -5.430 | 1216.986 |
+| 49 | -6.130 | -5.780 | 1216.068 |
+| 50 | -6.481 | -6.130 | 1215.149 |
+| 51 | -6.831 | -6.481 | 1214.229 |
+| 52 | -7.181 | -6.831 | 1213.309 |
+| 53 | -7.531 | -7.181 | 1212.388 |
+| 54 | -7.882 | -7.531 | 1211.466 |
+| 55 | -8.232 | -7.882 | 1210.544 |
+| 56 | -8.582 | -8.232 | 1209.620 |
+| 57 | -8.933 | -8.582 | 1208.697 |
+| 58 | -9.283 | -8.933 | 1207.772 |
+| 59 | -9.633 | -9.283 | 1206.847 |
+| 60 | -9.984 | -9.633 | 1205.921 |
+| 61 | -10.334 | -9.984 | 1204.994 |
+| 62 | -10.684 | -10.334 | 1204.067 |
+| 63 | below | -10.684 | 1203.138 |
 
 ## Output noise
 
@@ -97,11 +97,11 @@ Estimate from .noise of the closed loop at code 32 at tt (benches/noise.sp, extr
 
 | Frequency (Hz) | density (uV/rtHz) |
 |---|---|
-| 0.1 | 55.910 |
-| 0.316 | 31.068 |
-| 1 | 17.294 |
-| 3.16 | 9.643 |
-| 10 | 5.387 |
+| 0.1 | 25.746 |
+| 0.316 | 13.678 |
+| 1 | 7.296 |
+| 3.16 | 3.910 |
+| 10 | 2.113 |
 
-Model: 37.202 uV rms from 0.1 to 10 Hz. The noise bench printed 37.160 uV for the same band.
+Model: 15.783 uV rms from 0.1 to 10 Hz. The noise bench printed 15.763 uV for the same band.
 
