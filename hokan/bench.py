@@ -108,13 +108,14 @@ def main(argv):
     repeats = 0
     reference = None
     side = start_against(against) if against else None
-    if args.settle:
-        _, repeats = spice.run(settle_deck(text, args.settle), "settle")
-        Path("settle.inc").write_text(spice.nodesets(spice.final_voltages("settle.raw")))
-        text = spice.with_options(text, f'.include "{Path("settle.inc").resolve()}"')
     try:
+        if args.settle:
+            _, repeats = spice.run(settle_deck(text, args.settle), "settle")
+            Path("settle.inc").write_text(spice.nodesets(spice.final_voltages("settle.raw")))
+            text = spice.with_options(text, f'.include "{Path("settle.inc").resolve()}"')
         log, more = spice.run(text, "run", vddd if args.latch else None)
-    except MeasureError:
+    except BaseException:
+        # whatever stops this run also ends the run beside it, ngspice included
         if side:
             os.killpg(side[0].pid, signal.SIGKILL)
         raise

@@ -158,3 +158,7 @@ The first whole run after the OTA's Miller capacitor went from 8 to 16 pF (clean
 ## Sweep without Q6 at tt after the kick's diode
 
 After the start-up kick got its diode (MKDI), the tc bench's sweep with Q6's bases tied off gave no value at tt in the clean-clone CI run of commit cb67d4f, while it ran at ss_cold (48.15 ppm/C) and ff_hot (21.16 ppm/C). Its operating point at 27 C, solved afresh from the nodesets of the knob sweep, stopped in the transient operating point. The tc bench then tried the tighter tolerances that its comment promised only when a sweep completed on the wrong branch, not when the solver stopped it; it now tries them in both cases. At tt the tighter attempts still stopped or landed on VREF 1.2004 V, 31 mV below the calibrated state (tc bench at tt on commit cb67d4f with that change, run alone). The cause was not traced; the new node KD, which only a diode at zero current holds while the kick is off, is the first suspect. The rows without Q6 are therefore judged at ss_cold and ff_hot only, with that reason. At tt, before the diode, the same sweep gave 26.50 ppm/C box TC and 26.14 ppm/C bow (clean-clone CI run of commit 3650c49).
+
+## Spread record's operating points at gmin 1e-12
+
+With gmin at 1e-12 the spread record's plain operating point at code 32 found no DC solution for three samples (seed 23 of the emitter string, seed 1 of the divider and of every device), stopping in the transient operating point from the deck's nodesets, which date from before the OTA's new sizes (make spread on commit 3650c49). The record's bench now starts the operating point from the node voltages of a 40 us power-up, and every sample gave a value on commit 707c8f8. One sample of every device (seed 23) then landed at 1311 mV, a DC solution that its power-up did not reach; that row's sigma is therefore not a spread, as the README says.
