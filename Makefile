@@ -14,7 +14,7 @@ include mk/flow.mk
 include mk/model.mk
 
 .PHONY: all deps powerup plots test pytest signoff clean spread tc-mismatch crossings sampling \
-	res-split leakage powerup-mismatch
+	res-split leakage powerup-mismatch restart
 
 deps:
 	@$(PYTHON) -c "import pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q pytest matplotlib
@@ -40,7 +40,7 @@ pytest: deps
 # Too long for CI; each writes its table to doc/records/.
 JOBS ?= 4
 
-spread tc-mismatch crossings sampling res-split leakage powerup-mismatch: deps sar extracted
+spread tc-mismatch crossings sampling res-split leakage powerup-mismatch restart: deps sar extracted
 	$(PYTHON) -m hokan.records $@ --jobs $(JOBS)
 
 # The configurations run side by side, each in its own build/signoff folder, and their

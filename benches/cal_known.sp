@@ -50,7 +50,7 @@ XMUX5 CODE5 SAR5 F5 FORCE VDDD 0 sg13g2_mux2_1
 XCORE VCORE VREF VB C1 C2 INP INN TAIL D1 D2 Q6C E1 E2 X Q6E 0 core
 VKNOWN INP C2 DC {vk_mv * 1m}
 XOTA VDD C1 C2 INN D1 D2 TAIL OUT GATE VLREF HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB IB_OTA 0 ota
-XDAC VDD VDDD VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB D1 D2 0 trimdac
+XDAC VDD VDDD VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB D1 D2 IB_OTA 0 trimdac
 XFOL VDD GATE VREF VLREF Q6C VCORE IB_FOL 0 follower
 XSTART VDD VCORE VREF D1 IB_OTA IB_FOL IB_ISO POK 0 startup
 XISO VDD VREF VCORE IB_ISO 0 iso

@@ -28,8 +28,10 @@ XTIES SHORT VDDD 0 sg13g2_tielo
 XTIEP PRESET VDDD 0 sg13g2_tielo
 
 * DAC AND ITS LOADS
+* IB, the bias of the start-up pull on PG, is grounded: the pull is off once the
+* reference amplifier runs.
 XDAC VDD VDDD VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET HOLDH HOLDHB SHORTH SHORTHB
-+ PRESETH PRESETHB D1 D2 0 trimdac
++ PRESETH PRESETHB D1 D2 0 0 trimdac
 VD1 D1 0 0.7
 VD2 D2 0 0.7
 

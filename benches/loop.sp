@@ -18,7 +18,7 @@ RVDDD VDDDSRC VDDD 10
 XCORE VCORE VREF VB C1 C2 C2 INN TAIL D1 D2 Q6C E1 E2 X Q6E 0 core
 XOTA VDD C1 C2 INN D1 D2 TAIL OUT GATEO VLREF HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB IB_OTA 0 ota
 XBANK VDD VDDD VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB D1 D2 RT PG GA 0 dacbank
-XAMP VDD VREF FB PG GA 0 dacamp
+XAMP VDD VREF FB PG GA IB_OTA 0 dacamp
 XFOL VDD GATEF VREF VLREF Q6C VCORE IB_FOL 0 follower
 XSTART VDD VCORE VREF D1 IB_OTA IB_FOL IB_ISO POK 0 startup
 XISO VDD VREF VCORE IB_ISO 0 iso

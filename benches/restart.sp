@@ -1,11 +1,16 @@
-hokan_analog restart from a 10 us supply ramp with VDDD up and a trim code held from before
+hokan_analog restart from a supply ramp of ramp_us with VDDD up and a trim code held from before
 * After DONE the logic holds its code through a loss of VDD, so the analog part must start
-* from zero with any code on the trim DAC and the calibration controls low.
+* from zero with any code on the trim DAC and the calibration controls low. CI runs the
+* 10 us ramp with 10 pF; `make restart` runs the 1 ms ramp and 100 pF.
 .include macro.inc
 .param code=32
+.param ramp_us=10
+.param cload=10p
+.param tstop={ramp_us * 1u + 110u}
+.csparam ramp_us={ramp_us}
 
 * SUPPLIES
-VVDD VDDSRC 0 PWL(0 0 1u 0 11u {vdd})
+VVDD VDDSRC 0 PWL(0 0 1u 0 {1u + ramp_us * 1u} {vdd})
 RVDD VDDSRC VDD 10
 VVDDD VDDDSRC 0 {vddd}
 RVDDD VDDDSRC VDDD 10
@@ -43,24 +48,29 @@ XTIELO2 PRESET VDDD 0 sg13g2_tielo
 XTIELO3 LCLK VDDD 0 sg13g2_tielo
 
 XDUT VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET CMP POKL hokan_analog
-CLOAD VREF 0 10p
+CLOAD VREF 0 {cload}
 
-.tran 100n 120u
+.tran {max(100n, tstop / 5000)} {tstop}
 
 .control
 save v(vref) v(vddsrc)
 run
-meas tran vref_v avg v(vref) from=110u to=120u
+let window_start = time[length(time) - 1] - 10u
+meas tran vref_v avg v(vref) from=$&window_start
 print vref_v
 
 * READY FROM VDD AT 3.0 V
-* The last sample outside 1 mV of the final value; a run that ends outside the band has
-* not settled and prints no figure. VVDD's ramp passes 3.0 V at vdd_ok_at, at its end
-* when vdd is 3.0 V.
-let vdd_ok_at = 1u + 10u * 3.0 / vecmax(v(vddsrc))
+* VREF is averaged over the last 10 us. Ready is the last sample outside 1 mV of that,
+* and a run that ends outside the band has not settled and prints no figure. VVDD's
+* ramp passes 3.0 V at vdd_ok_at, at its end when vdd is 3.0 V. On a slow ramp to 3.6 V
+* VREF can settle before that, which counts as zero.
+let vdd_ok_at = 1u + ramp_us * 1u * 3.0 / vecmax(v(vddsrc))
 let outside = abs(v(vref) - vref_v) gt 1m
 if outside[length(outside) - 1] eq 0
   let ready_us = (vecmax(time * outside) - vdd_ok_at) * 1e6
+  if ready_us lt 0
+    let ready_us = 0
+  end
   print ready_us
 end
 .endc

@@ -4,7 +4,7 @@
 * INP is C2 (see the core's sign chain); the OTA's switch picks C1 or C2 for INN.
 XCORE VCORE VREF VB C1 C2 C2 INN TAIL D1 D2 Q6C E1 E2 X Q6E VSS core
 XOTA VDD C1 C2 INN D1 D2 TAIL OUT GATE VLREF HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB IB_OTA VSS ota
-XDAC VDD VDDD VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB D1 D2 VSS trimdac
+XDAC VDD VDDD VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB D1 D2 IB_OTA VSS trimdac
 XFOL VDD GATE VREF VLREF Q6C VCORE IB_FOL VSS follower
 XSTART VDD VCORE VREF D1 IB_OTA IB_FOL IB_ISO POK VSS startup
 XISO VDD VREF VCORE IB_ISO VSS iso

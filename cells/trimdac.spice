@@ -1,13 +1,13 @@
-.subckt trimdac VDD VDDD VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB D1 D2 VSS
+.subckt trimdac VDD VDDD VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB D1 D2 IB VSS
 
 * The reference amplifier is a cell of its own, so that the loop bench can break
 * the reference loop between RT and the amplifier's input.
 XBANK VDD VDDD VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET HOLDH HOLDHB SHORTH SHORTHB PRESETH PRESETHB D1 D2 RT PG GA VSS dacbank
-XAMP VDD VREF RT PG GA VSS dacamp
+XAMP VDD VREF RT PG GA IB VSS dacamp
 
 .ends trimdac
 
-.subckt dacamp VDD VREF FB PG GA VSS
+.subckt dacamp VDD VREF FB PG GA IB VSS
 XMTP NTB PG VDD VDD sg13_hv_pmos w=32u l=16u ng=32 as=6.23p ad=6.08p ps=53.4u pd=51.8u            ; 32 units, half of MREF, 0.18 uA, charges GA fast at start-up
 XMTB NTB NTB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; tail mirror
 XMTT NT NTB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                 ; tail, same as MTB
@@ -18,13 +18,15 @@ XMPO GA PM VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XCGA GA VSS cap_cmim w=7u l=7u                                                                         ; 74 fF, 60 deg or more with the RT pole
 
 * START-UP
-* The 192 source units put about 8 pF on PG, which MSTART's 0.14 uA took over 40 us to
-* pull down at ss_cold, so the reference was still off when the trim began. MPK pulls PG
-* down while GA is low, that is until the amplifier drives MPASS, and is off after.
+* The 192 source units put about 8 pF on PG, far too much for MSTART's 0.14 uA alone.
+* While GA is low, that is until the amplifier drives MPASS, PG is pulled by twice the
+* OTA's bias current. The bank then carries that current, and a held code steers up to
+* all of it into D1, so it must stay well within what the start-up kick can sink.
 XMKU1 KU1 VSS VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u             ; long pull-up, tens of nA once GA is up
 XMKU2 KD VSS KU1 VDD sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; as MKU1
 XMKN KD GA VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                   ; holds KD low from GA near 0.7 V, far below GA's 1.8 V
-XMPK PG KD VSS VSS sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                  ; a few uA, PG down within about 2 us
+XMPKS PG KD PK VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                   ; switch, open once GA is up
+XMPK PK IB VSS VSS sg13_hv_nmos w=8u l=4u ng=2 as=1.9p ad=1.5p ps=11u pd=8.8u                       ; two of the OTA's 4u/4u bias diode, 1.2 uA at ss_cold to 3.6 uA at ff_hot
 
 .ends dacamp
 

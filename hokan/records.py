@@ -6,6 +6,7 @@ A record is written whatever its runs gave, and the command then fails if any fi
 has no value, so that a target never ends 0 on a table with holes.
 """
 import argparse
+import itertools
 import math
 import os
 import re
@@ -528,9 +529,63 @@ def powerup_mismatch(jobs):
     write_record("powerup_mismatch", "Power-up over mismatch", "make powerup-mismatch", lines)
 
 
+# RESTART WITH A HELD CODE
+# CI runs the restart rows on a 10 us ramp with 10 pF; this record adds the 1 ms ramp and
+# 100 pF that the datasheet also allows, at the same corners and codes.
+RESTART_RAMPS_US = [10, 1000]
+RESTART_LOADS = ["10p", "100p"]
+RESTART_CODES = [0, 16, 40, 48, 63]
+
+
+def run_settings(folder):
+    """Corner and settings of a run folder, from its header: the first line names them, and
+    the supply is the .param line, which holds the corner's own where no setting moves it."""
+    header = (folder / "header.spice").read_text()
+    words = header.split("\n", 1)[0].lstrip("* ").split()
+    supply = re.search(r"(?m)^\.param vdd=(\S+)$", header)
+    if not words or "=" in words[0] or not supply or not all("=" in word for word in words[1:]):
+        raise MeasureError(f"{folder}/header.spice names no corner, settings or supply")
+    settings = dict(word.split("=", 1) for word in words[1:])
+    settings["vdd"] = supply[1]
+    return words[0], settings
+
+
+def restart(jobs):
+    out = BUILD / "restart"
+    shutil.rmtree(out, ignore_errors=True)
+    run(["signoff", "sim", "signoff/hokan.toml", "restart", "--samples", "0", "-j", str(jobs),
+         "--out", str(out),
+         "--at", "code=" + ",".join(map(str, RESTART_CODES)),
+         "--at", "ramp_us=" + ",".join(map(str, RESTART_RAMPS_US)),
+         "--at", "cload=" + ",".join(RESTART_LOADS)])
+    cells = {}
+    for folder in (out / "spec/restart").iterdir():
+        corner, settings = run_settings(folder)
+        case = (corner, float(settings["vdd"]), float(settings["ramp_us"]),
+                settings["cload"], float(settings["code"]))
+        cells[case] = figures(folder)
+    lines = ["The restart bench (VDD from zero with VDDD up, trim code held, calibration controls low) "
+             "at the corners of its rows, extracted core. Each cell gives VREF averaged over the last "
+             "10 us (V) and the time from VDD at 3.0 V until VREF stays within 1 mV of that (us).", "",
+             "| Corner | VDD (V) | Ramp (us) | Load | " + " | ".join(f"code {c}" for c in RESTART_CODES) + " |",
+             "|---|---|---|---|" + "---|" * len(RESTART_CODES)]
+    supplies = sorted({case[:2] for case in cells}, key=str)
+    for (corner, vdd), ramp, load in itertools.product(supplies, RESTART_RAMPS_US, RESTART_LOADS):
+        text = []
+        for code in RESTART_CODES:
+            found = cells.get((corner, vdd, float(ramp), load, float(code)), {})
+            if "vref_v" not in found or "ready_us" not in found:
+                MISSING.append(f"restart {corner} {vdd:g} V {ramp} us {load} code {code}")
+            vref = f"{found['vref_v']:.4f}" if "vref_v" in found else "no value"
+            ready = f"{found['ready_us']:.1f}" if "ready_us" in found else "no value"
+            text.append(f"{vref} / {ready}")
+        lines.append(f"| {corner} | {vdd:g} | {ramp} | {load} | " + " | ".join(text) + " |")
+    write_record("restart", "Restart with a held code", "make restart", lines)
+
+
 RECORDS_BY_NAME = {"spread": spread, "tc-mismatch": tc_mismatch, "crossings": crossings,
                    "sampling": sampling, "res-split": res_split, "leakage": leakage,
-                   "powerup-mismatch": powerup_mismatch}
+                   "powerup-mismatch": powerup_mismatch, "restart": restart}
 
 
 def main(argv):
