@@ -379,3 +379,9 @@ finding that only a later corner, mismatch or layout run can cover says so.
        balance.
      - rows startup and overshoot at every corner and crossing (clean-clone CI run of
        commit 3650c49 before the fix; figures after it in the README).
+   * - S15
+     - VDD back after DONE with a held code above mid-scale left VREF dead (from code 40
+       when cold): the start-up pull steered 23 uA into D1.
+     - high
+     - Pull is a switched copy of the OTA bias.
+     - restart rows; make restart.

@@ -55,7 +55,7 @@ The hand-back therefore no longer depends on VLREF matching the closed-loop gate
 
 ## Trim DAC
 
-The reference current is VREF over a 3.4 Mohm rhigh. A small amplifier holds the resistor's top at VREF, and the current is mirrored from MREF, 64 units of 0.5u/4u, to binary sources of 1 to 32 units. A set bit steers its source into D1, a clear bit into D2, and one fixed unit always goes to D2. Code 32 thus puts 32 units on each side, and a higher code moves OUT down, like a higher INN. One more unit goes into D2 during the trials only (while SHORT is high) and is dumped to VSS otherwise. It sets the tried code half a step lower, so the SAR, which keeps the highest code whose trial still asks for more, ends on the code nearest to zero offset, and the residual is within half a step plus the DAC's non-linearity at that code (see the design failure note on the major carry). The step at the input is 2 Iu/gm of one pair device. Since both Iu and the PTAT tail come from rhigh, the step is VREF times a ratio of like resistors. The start-up device MSTART conducts only while the resistor's top is a threshold below VREF, and its current also ends in the resistor.
+The reference current is VREF over a 3.4 Mohm rhigh. A small amplifier holds the resistor's top at VREF, and the current is mirrored from MREF, 64 units of 0.5u/4u, to binary sources of 1 to 32 units. A set bit steers its source into D1, a clear bit into D2, and one fixed unit always goes to D2. Code 32 thus puts 32 units on each side, and a higher code moves OUT down, like a higher INN. One more unit goes into D2 during the trials only (while SHORT is high) and is dumped to VSS otherwise. It sets the tried code half a step lower, so the SAR, which keeps the highest code whose trial still asks for more, ends on the code nearest to zero offset, and the residual is within half a step plus the DAC's non-linearity at that code (see the design failure note on the major carry). The step at the input is 2 Iu/gm of one pair device. Since both Iu and the PTAT tail come from rhigh, the step is VREF times a ratio of like resistors. The start-up device MSTART conducts only while the resistor's top is a threshold below VREF, and its current also ends in the resistor. Until the amplifier's output GA is up, PG is also pulled by MPK, a 2:1 copy of the OTA's bias diode, which MPKS switches off once GA rises. The bank carries that pull's 1.2 to 3.6 uA while the reference is dead, and a held code steers up to all of it into D1, which the start-up kick can still hold down, so VREF restarts with any code after a loss of VDD.
 
 The resistor was 4.1 Mohm in the first circuit, which gave a step of 0.288 mV at tt and 0.254 mV at ff_hot against the 0.28 to 0.40 mV window (step bench, schematic, in runs that are not recorded). At 3.4 Mohm the step is 1.2 times larger at every corner (see the results).
 
@@ -69,6 +69,7 @@ The reference amplifier is a cell of its own (`dacamp`), and `trimdac` holds it 
 | CODE0 to CODE5, HOLD, SHORT, PRESET | VDDD logic | trim code and controls |
 | HOLDH, HOLDHB, SHORTH, SHORTHB, PRESETH, PRESETHB | 0 or VDD | controls for the OTA |
 | D1, D2 | 0.5 to 0.8 V | current outputs into the first-stage loads |
+| IB | bias | gate of the OTA's bias diode, for the start-up pull on PG |
 
 ## Verification
 
@@ -80,6 +81,7 @@ Each bench is a plain deck in `benches/`:
 | cal | hokan from a settled supply | done_us, offset_mv, code, glitch_mv |
 | cal_known | blocks wired as hokan, known offset vk_mv in series with INP, codes 31 and 33 forced through kit multiplexers before the SAR takes over | done_us, step_mv, offset33_mv, code, predicted, code_error |
 | loop | blocks wired as hokan_analog with its wire loads, both loops broken | pm_deg, pm_main_deg, pm_dac_deg, ugf_hz, dc_sign |
+| restart | hokan_analog from a VDD ramp with VDDD up, a held code and the controls low | vref_v, ready_us |
 
 In cal and cal_known the residual and the code are read in windows that start at DONE's rise, so a run without DONE has no figures and fails. The offset that a trial sees at code n is V(C1) - V(C2) in the closed loop at that code, the known source included, plus half a step from the rounding unit, and the SAR must end on the highest code at which that is still positive. The predicted code is therefore 32 + ceil(offset33_mv / step_mv + 1/2). cal_known runs at +2 and -2 mV. The step deck sweeps the code in DC because an operating point solved afresh at code 33 does not converge at ss_cold, and cal_known forces the codes in the transient because the co-simulation runs only once in an ngspice process.
 
