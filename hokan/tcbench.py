@@ -90,7 +90,11 @@ CLOAD VREF 0 10p
 # state reached by continuation, and the box TC at tt read 8.86 instead of 9.04 ppm/C.
 # At 1e-4, 1e-5 and 1e-6 the sweep at tt gives 9.040 ppm/C. The DC decks therefore run
 # at reltol 1e-4, and a repeat tightens rather than loosens.
-DC_TOLERANCE = ".option reltol=1e-4 vntol=1e-7"
+# A sweep point that Newton does not solve within itl2 iterations is solved afresh, and
+# that lands on other DC solutions of the macro (VREF 1.005 V at cross_hot) or stops the
+# solver. At ngspice's default of 50 iterations this happened at a few temperatures of
+# several sweeps; 200 lets the continuation converge, and the converged points are the same.
+DC_TOLERANCE = ".option reltol=1e-4 vntol=1e-7 itl2=200"
 DC_ATTEMPTS = ["", ".option reltol=5e-5", ".option reltol=2e-5"]
 
 # The kit draws each device's mismatch in the order in which the netlist instantiates
@@ -100,7 +104,8 @@ DC_ATTEMPTS = ["", ".option reltol=5e-5", ".option reltol=2e-5"]
 # operating point lands elsewhere (seen without Q6 in 2 of 9 samples) is repeated.
 ANALOG_LINE = ("XANALOG VDD VDDD 0 VREF LCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD SHORT PRESET "
                "CMP POKL hokan_analog")
-SAME_STATE_MV = 1.0  # a sweep's VREF against that of the state it starts from
+SAME_STATE_MV = 1.0  # a sweep's VREF against that of the state it starts from; also the
+                     # largest step between neighbouring degrees on one branch
 
 # The sweeps run only from an operating point at 27 C that meets the expected VREF, so
 # that a run which lands elsewhere ends at once rather than sweeping a wrong state.
@@ -144,8 +149,9 @@ def with_knob(netlist):
 def sweep(common, name, expected, attempts=DC_ATTEMPTS):
     """VREF at every 1 C from -40 to 125 C, stepping out from 27 C in DC. expected is the
     temperature and VREF of the state that the sweep starts from. A sweep whose DC
-    continuation falls to the zero-current state, or whose operating point misses that
-    state, is repeated with the next of attempts (tighter tolerances)."""
+    continuation falls to the zero-current state or jumps to another branch between two
+    degrees, or whose operating point misses that state, is repeated with the next of
+    attempts (tighter tolerances)."""
     at, level = expected
     gate = level if at == 27 else 0.0
     tolerance = SAME_STATE_MV * 1e-3 if at == 27 else 10.0
@@ -168,7 +174,9 @@ def sweep(common, name, expected, attempts=DC_ATTEMPTS):
         vrefs = down_v[::-1] + up_v[1:]
         if temps != list(range(-40, 126)):
             raise MeasureError(f"{name}: the sweep did not cover -40 to 125 C in 1 C steps")
-        if min(vrefs) >= 1.0 and abs(vrefs[at + 40] - level) * 1e3 <= SAME_STATE_MV:
+        step = max(abs(b - a) for a, b in zip(vrefs, vrefs[1:]))
+        on_branch = min(vrefs) >= 1.0 and step * 1e3 <= SAME_STATE_MV
+        if on_branch and abs(vrefs[at + 40] - level) * 1e3 <= SAME_STATE_MV:
             Path(f"{name}.txt").write_text("".join(f"{t} {v:.7f}\n" for t, v in zip(temps, vrefs)))
             return temps, vrefs
     if stopped:

@@ -152,6 +152,30 @@ def test_zero_current_branch_on_every_attempt_fails(fake, tmp_path):
     assert len(ngspice.decks) == 3 and not (tmp_path / "sweep.txt").exists()
 
 
+def test_jump_to_another_branch_is_repeated_then_fails(fake, tmp_path):
+    # a few degrees on a branch 20 mV off, above 1.0 V and with the state at 27 C met
+    jump = dip(halves(), lambda t: -27 <= t <= -24, LEVEL - 0.02)
+    ngspice = fake(jump, halves())
+    temps, vrefs = tcbench.sweep(common(), "sweep", (27, LEVEL), attempts=ATTEMPTS)
+    assert len(ngspice.decks) == 2
+    assert vrefs == pytest.approx([vref(t) for t in temps], abs=1e-9)
+    (tmp_path / "sweep.txt").unlink()
+    ngspice = fake(jump, jump, jump)
+    with pytest.raises(MeasureError):
+        tcbench.sweep(common(), "sweep", (27, LEVEL), attempts=ATTEMPTS)
+    assert len(ngspice.decks) == 3 and not (tmp_path / "sweep.txt").exists()
+
+
+def test_steps_within_1_mv_stay_on_the_branch(fake):
+    # 0.9 mV a degree from 100 C up is steep for a reference but one branch
+    steep = halves()
+    (up_t, up_v), down = steep
+    up_v = [v + 0.9e-3 * max(0, t - 100) for t, v in zip(up_t, up_v)]
+    ngspice = fake(((up_t, up_v), down))
+    _, vrefs = tcbench.sweep(common(), "sweep", (27, LEVEL), attempts=ATTEMPTS)
+    assert len(ngspice.decks) == 1 and vrefs[-1] == pytest.approx(vref(125) + 22.5e-3, abs=1e-9)
+
+
 # GRID
 
 @pytest.mark.parametrize("pair", [halves(skip=80), halves(skip=-10),

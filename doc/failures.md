@@ -166,3 +166,7 @@ With gmin at 1e-12 the spread record's plain operating point at code 32 found no
 ## VREF dead after a loss of VDD with a held code above mid-scale
 
 After DONE the logic holds the code through a loss of VDD, but no bench brought VDD back with a code other than 32. With VDDD up, the code held and the calibration controls low, a 10 us ramp left VREF at 23 to 34 mV for codes from 40 at ss, -40 C, 3.6 V, from 48 at ss_cold and at 63 at tt, and at 0.58 V for code 40 at ss, -40 C, 3.6 V (restart bench on commit 1c2a7f9, extracted core). The trim DAC's start-up pull (MPK, 1u/20u) took PG towards VSS while GA was low, so MREF carried 23 uA at ss, -40 C, 3.6 V. Every source conducted a share of it, and the held code steered 48 units into D1 against 17 into D2. The kick sank the excess of 11.5 uA, but only with D1 at 0.865 V, above MN2's balance, so MN2 held OUT at 0.04 V, VREF and GA stayed low and the pull stayed on. MPK is now a 2:1 copy of the OTA's bias diode, switched by KD through MPKS, and pulls 1.2 uA at ss_cold and 2.4 uA at tt. Every code of the restart rows then starts at each corner and at 3.6 V when cold, with VREF within 1 mV 32.5 us or less after VDD passes 3.0 V (same bench on commit ed26230), and the power-up, start-up, step, loop and carry benches gave the figures of the clean-clone run of e6a3d7d.
+
+## tc bench at cross_hot after the DAC's start-up pull changed
+
+The first whole run with the new start-up pull on PG (clean-clone CI run of commit 9fcbb94) missed the tc row at cross_hot: every attempt of the DC sweep stopped the solver at -34 C in a Q1 unit, and at reltol 1e-4 the first point at 27 C had landed on VREF 1.005 V. The sweep without Q6 gave no value at ss_cold (its fresh operating point at 27 C landed on 1.019 V) or at ff_hot. The circuit's DC state was not the cause: with the old MPK in the same netlist and nodesets the point at 27 C landed on 1.024 V as well. A sweep point that Newton does not solve within ngspice's default of 50 iterations (itl2) is solved afresh, and the macro has several DC solutions for that to land on. The DC decks of the tc bench now allow 200 iterations. At cross_hot the sweep then gives 30.075 ppm/C at reltol 1e-4 and at 2e-5 alike, as in the clean-clone run of e6a3d7d, and ff_hot's sweep without Q6 gives 21.155 ppm/C again. At tt the sweep without Q6 then completed but jumped between branches at -27 to -23 C (steps of up to 165 mV, box 815 ppm/C), so the bench now also rejects a sweep with a step above 1 mV between neighbouring degrees, where the real sweeps step at most 0.57 mV. At ss_cold the sweep without Q6 still starts on the 1.019 V solution and has no value (tc bench at each corner and crossing, run alone on the working tree after 9fcbb94).
