@@ -368,7 +368,7 @@ finding that only a later corner, mismatch or layout run can cover says so.
        minutes each, the run starts them only after the locked rows (including them first
        did not change that), and at ff_hot ngspice stops the first attempt at 815 us, so
        the repeat doubles it.
-     - CI's wall and CPU time, printed by .ci/run: 80.4 minutes of wall time and 266 minutes of CPU in the clean-clone run of commit e6a3d7d, against 30 and 160, unmet (README).
+     - CI's wall and CPU time, printed by .ci/run: 75.5 minutes of wall time and 272 minutes of CPU in the clean-clone run of commit b1b5670, against 30 and 200, unmet (README).
    * - S14
      - After the Miller capacitor of S3 went to 16 pF, the whole run missed the startup
        row at ss_cold: VREF was 1.352 V 20 us after a 10 us ramp. The kick held D1 at

@@ -165,7 +165,7 @@ With gmin at 1e-12 the spread record's plain operating point at code 32 found no
 
 ## VREF dead after a loss of VDD with a held code above mid-scale
 
-After DONE the logic holds the code through a loss of VDD, but no bench brought VDD back with a code other than 32. With VDDD up, the code held and the calibration controls low, a 10 us ramp left VREF at 23 to 34 mV for codes from 40 at ss, -40 C, 3.6 V, from 48 at ss_cold and at 63 at tt, and at 0.58 V for code 40 at ss, -40 C, 3.6 V (restart bench on commit 1c2a7f9, extracted core). The trim DAC's start-up pull (MPK, 1u/20u) took PG towards VSS while GA was low, so MREF carried 23 uA at ss, -40 C, 3.6 V. Every source conducted a share of it, and the held code steered 48 units into D1 against 17 into D2. The kick sank the excess of 11.5 uA, but only with D1 at 0.865 V, above MN2's balance, so MN2 held OUT at 0.04 V, VREF and GA stayed low and the pull stayed on. MPK is now a 2:1 copy of the OTA's bias diode, switched by KD through MPKS, and pulls 1.2 uA at ss_cold and 2.4 uA at tt. Every code of the restart rows then starts at each corner and at 3.6 V when cold, with VREF within 1 mV 32.5 us or less after VDD passes 3.0 V (same bench on commit ed26230), and the power-up, start-up, step, loop and carry benches gave the figures of the clean-clone run of e6a3d7d.
+After DONE the logic holds the code through a loss of VDD, but no bench brought VDD back with a code other than 32. With VDDD up, the code held and the calibration controls low, a 10 us ramp left VREF at 23 to 34 mV for codes from 40 at ss, -40 C, 3.6 V, from 48 at ss_cold and at 63 at tt, and at 0.58 V for code 40 at ss, -40 C, 3.6 V (restart bench on commit 1c2a7f9, extracted core). The trim DAC's start-up pull (MPK, 1u/20u) took PG towards VSS while GA was low, so MREF carried 23 uA at ss, -40 C, 3.6 V. Every source conducted a share of it, and the held code steered 48 units into D1 against 17 into D2. The kick sank the excess of 11.5 uA, but only with D1 at 0.865 V, above MN2's balance, so MN2 held OUT at 0.04 V, VREF and GA stayed low and the pull stayed on. MPK is now a 2:1 copy of the OTA's bias diode, switched by KD through MPKS, and pulls 1.2 uA at ss_cold and 2.4 uA at tt. Every code of the restart rows then starts at each corner and at 3.6 V when cold, with VREF within 1 mV 32.5 us or less after VDD passes 3.0 V (same bench on commit ed26230). The step, loop, known-offset and carry benches gave the figures of the clean-clone run of e6a3d7d, and the start-up transients moved only slightly (overshoot before DONE at ss_cold 2.82 instead of 2.85 mV).
 
 ## tc bench at cross_hot after the DAC's start-up pull changed
 
